@@ -9,13 +9,13 @@ vsup vdd 0 pwl(0 0 {ramp} {vdd})
 
 * the biquad top, wired as cells/biquad.spice, with 0 V senses on the DAC reference, both op-amp tails and the core supply
 xbias vdd 0 vcm_ref ib_gmr ib_gma ib_gmb ib_ota1 ib_ota2 ib_op1 ib_op2 ib_dac ib_buf bias
-xbuf vdd 0 vcm_ref vcm ib_buf vcm_buffer
+xbuf vdd 0 vcm_ref vcm vcm ib_buf vcm_buffer
 vdac ib_dac dac_in 0
 xdac vdd 0 trim0 trim1 trim2 trim3 dac_in tail1 tail2 trim_dac
 vtail1 tail1_core tail1 0
 vtail2 tail2_core tail2 0
 vcore vdd vdd_core 0
-xcore vdd_core 0 vcm iin lp bp tail1_core tail2_core ib_gmr ib_gma ib_gmb ib_ota1 ib_ota2 ib_op1 ib_op2 core
+xcore vdd_core 0 vcm vcm_ref iin lp bp tail1_core tail2_core ib_gmr ib_gma ib_gmb ib_ota1 ib_ota2 ib_op1 ib_op2 core
 
 .include benches/lib/code7.inc
 

@@ -1,4 +1,4 @@
-* biquad AC response, iin to lp at the nominal trim code
+* biquad AC response, iin to lp and bp at the nominal trim code
 .include cells/ota.spice
 .include cells/integrator.spice
 .include cells/core.spice
@@ -9,13 +9,19 @@
 op
 let lp_dc = i(vsense)*1e9
 set lp_dc = "$&lp_dc"
-ac dec 50 10 1Meg
+ac dec 50 10 10Meg
 .include benches/lib/f0q.inc
-wrdata lp_response.txt hdb hph
+.include benches/lib/stopband.inc
+let hbp = db(i(vsensebp)/1u)
+.include benches/lib/bpcentre.inc
+wrdata lp_response.txt hdb hph hbp
 echo "f0_khz = $&f0_khz"
 echo "q = $&q"
 echo "lp_gain_db = $&gain1k"
 echo "lp_phase_deg = $&phase1k"
 echo "lp_dc_na = $lp_dc"
+echo "stopband_db = $&stopband_db"
+echo "bp_centre_khz = $&bp_centre_khz"
+echo "bp_offset_pct = $&bp_offset_pct"
 .endc
 .end

@@ -59,23 +59,25 @@ while code < 16
 end
 
 * measure
-* Read each code at the end of its transient and flag one whose last quarter still moves,
-* since a failed operating point runs on silently as a transient.
+* Read each code at the end of its transient. A code whose last quarter still moves voids the run
+* through an Error line, since a failed operating point runs on silently as a transient.
 let code = 0
 while code < 16
   let value = tail1_na[code]
   set n = "$&code"
   echo "tail1_code_{$n}_na = $&value"
   if settle_na[code] > 0.01
-    echo "warning: code $&code not settled"
+    echo "Error: code $&code not settled"
   end
   let code = code + 1
 end
 let lsb = (tail1_na[15] - tail1_na[0])/15
 let steps = tail1_na[1,15] - tail1_na[0,14]
+let step_min = vecmin(steps)/lsb
 let dnl = vecmax(abs(steps - lsb))/lsb
 let match = abs(tail2_na[7] - tail1_na[7])/tail1_na[7]*100
 echo "lsb_na = $&lsb"
+echo "step_min_lsb = $&step_min"
 echo "dnl_max_lsb = $&dnl"
 echo "tail_match_pct = $&match"
 .endc

@@ -1,4 +1,5 @@
 * op-amp at unity gain, loaded by the OTA input it drives
+.include cells/opamp.spice
 .include cells/ota_dual.spice
 
 * supply, bias and tails from the IP's own cells
@@ -9,16 +10,24 @@ xop vdd 0 vcm pb pa ib_op1 tail1 opamp
 vi pa pb dc 0 ac 1
 ii 0 pb dc 0 ac 0
 
-* load: the integrator's output OTA and the second op-amp on its own tail
-xota vdd 0 pa vcm outa outb ib_ota1 ota_dual
-voa outa vo 0
-vob outb vo 0
-xop2 vdd 0 vcm op2 op2 ib_op2 tail2 opamp
-xgmr vdd 0 vcm vo vo ib_gmr ota
+* load: the integrator's output OTA, each output held by a resistor-connected OTA
 .include cells/ota.spice
-xgma vdd 0 vcm ga ga ib_gma ota
-xgmb vdd 0 vcm gb gb ib_gmb ota
-xota2 vdd 0 op2 vcm vo vo ib_ota2 ota_dual
+xota vdd 0 pa vcm_ref outa outb ib_ota1 ota_dual
+xgma vdd 0 vcm outa outa ib_gma ota
+xgmb vdd 0 vcm outb outb ib_gmb ota
+
+* the second op-amp and its OTA on their own tail and bias, as a follower
+xop2 vdd 0 vcm op2 op2 ib_op2 tail2 opamp
+xota2 vdd 0 op2 vcm_ref vo vo ib_ota2 ota_dual
+xgmr vdd 0 vcm vo vo ib_gmr ota
+
+* estimated wire loads on the inner nets of the drawn cells, as the schematic has none
+cw_xop_d1 xop.d1 0 3f
+cw_xop_n1 xop.n1 0 5f
+cw_xota_da xota.da 0 4f
+cw_xota_db xota.db 0 3f
+cw_xota_dc xota.dc 0 4f
+cw_xota_tail xota.tail 0 3f
 
 .control
 ac dec 40 10 10G
@@ -29,7 +38,7 @@ ac dec 40 10 10G
 let tv = ac1.tv
 let ti = -i(vi)/(i(vi) + 1)
 .include benches/lib/loopgain.inc
-meas ac f135 when loop_phase=-135
+meas ac f135 when loop_phase=-135 from=$&crossover
 meas ac phase_f0 find loop_phase at=50e3
 let wb_mrad = 2*pi*f135/1e6
 let tau_ns = 1e9*tan((-90 - phase_f0)/57.29578)/(2*pi*50e3)

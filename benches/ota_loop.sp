@@ -1,4 +1,5 @@
 * resistor-connected OTA loops at hp, bp and the next-stage load on lp
+.include cells/opamp.spice
 .include cells/ota.spice
 .include cells/ota_dual.spice
 
@@ -23,7 +24,7 @@ xs1 o1 ref1 vcm servo
 xo1 vdd 0 o1 vcm spare1 spare1 ib_ota1 ota_dual
 xo2 vdd 0 vcm vcm hpa spare2 ib_ota2 ota_dual
 rsrc hpa vref 10Meg
-vref vref 0 {0.55*vdd}
+vref vref 0 {0.6*vdd}
 
 * bp: gma with its feedback broken, loaded by int1's outa, gmb's input and op-amp 2
 xgma vdd 0 vcm bpb bpa ib_gma ota
@@ -46,7 +47,7 @@ vsense lpd lpa 0
 .subckt sink node vdd
 xr vdd 0 vcmx node node ib ota
 ib vdd ib 0.375u
-vcmx vcmx 0 {0.55*vdd}
+vcmx vcmx 0 {0.6*vdd}
 .ends sink
 xk1 spare1 vdd sink
 xk2 spare2 vdd sink
@@ -59,6 +60,20 @@ ibd2 vdd ibd2 0.45u
 ibd3 vdd ibd3 0.375u
 ibd4 vdd ibd4 0.375u
 ibd5 vdd ibd5 0.375u
+
+* estimated wire loads on the inner nets of the drawn cells, as the schematic has none
+cw_xgmr_da xgmr.da 0 3f
+cw_xgmr_db xgmr.db 0 3f
+cw_xgmr_dc xgmr.dc 0 3f
+cw_xgmr_tail xgmr.tail 0 3f
+cw_xgma_da xgma.da 0 3f
+cw_xgma_db xgma.db 0 3f
+cw_xgma_dc xgma.dc 0 3f
+cw_xgma_tail xgma.tail 0 3f
+cw_xlp_da xlp.da 0 3f
+cw_xlp_db xlp.db 0 3f
+cw_xlp_dc xlp.dc 0 3f
+cw_xlp_tail xlp.tail 0 3f
 
 .control
 * hp

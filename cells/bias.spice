@@ -34,9 +34,9 @@ XRC7 r6 vss vss rppd w=0.5u l=226u
 * Place ib_gma and ib_gmb common-centroid: their ratio sets Q.
 XMO1 ib_gmr vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2 ; 0.25 uA PTAT/R, 20 um2 for 0.6% sigma
 XMO2 ib_gma vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2
-XMO3 ib_gmb vbp vdd vdd sg13_lv_pmos w=2.3u l=20u ng=2 ; 1.87 times the gma tail in all, centres Q on 1 at tt against the excess phase
+XMO3 ib_gmb vbp vdd vdd sg13_lv_pmos w=2.2u l=20u ng=2 ; 1.8 times the gma tail in all; gm grows as the root in strong inversion, so Q centres on 1 at tt, extracted
 XMO4 ib_ota1 vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2
-XMO5 ib_ota2 vbp vdd vdd sg13_lv_pmos w=1.3u l=20u ng=2 ; 1.2 times the other tails: int2 carries the 1 uA peak to lp
+XMO5 ib_ota2 vbp vdd vdd sg13_lv_pmos w=1.9u l=20u ng=2 ; 1.43 times the other tails: int2 carries the 1 uA peak to lp, and its tail needs room at slow
 XMC5 ib_gmr vbp_vgs vdd vdd sg13_lv_pmos w=1u l=20u ng=1 ; 0.125 uA Vgs/R
 XMC6 ib_gma vbp_vgs vdd vdd sg13_lv_pmos w=1u l=20u ng=1
 XMC7 ib_gmb vbp_vgs vdd vdd sg13_lv_pmos w=1u l=20u ng=1
@@ -46,19 +46,18 @@ XMC9 ib_ota2 vbp_vgs vdd vdd sg13_lv_pmos w=1u l=20u ng=1
 * op-amp, buffer and DAC outputs, PTAT/R only
 XMO6 ib_op1 vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2 ; 0.25 uA
 XMO7 ib_op2 vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2
-XMO8 ib_dac vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2 ; trim DAC reference, B follows 1/(R Cc)
+XMO8 ib_dac vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2 ; trim DAC reference, B follows 1/(R Cc); centres the code range between the fast and slow corners
 XMO9 ib_buf vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2 ; vcm buffer
 
 * vcm divider
-XRT1 vdd t1 vss rppd w=0.5u l=230u                   ; 20 equal 117 kohm segments, 9 over 11 is 0.55; 0.51 uA at tt
+XRT1 vdd t1 vss rppd w=0.5u l=230u                   ; 20 equal 117 kohm segments, 12 over 20 is 0.6: the OTA tails keep their room at slow; 0.51 uA at tt
 XRT2 t1 t2 vss rppd w=0.5u l=230u
 XRT3 t2 t3 vss rppd w=0.5u l=230u
 XRT4 t3 t4 vss rppd w=0.5u l=230u
 XRT5 t4 t5 vss rppd w=0.5u l=230u
 XRT6 t5 t6 vss rppd w=0.5u l=230u
 XRT7 t6 t7 vss rppd w=0.5u l=230u
-XRT8 t7 t8 vss rppd w=0.5u l=230u
-XRT9 t8 tap vss rppd w=0.5u l=230u
+XRT8 t7 tap vss rppd w=0.5u l=230u
 XRB1 tap b1 vss rppd w=0.5u l=230u
 XRB2 b1 b2 vss rppd w=0.5u l=230u
 XRB3 b2 b3 vss rppd w=0.5u l=230u
@@ -69,24 +68,17 @@ XRB7 b6 b7 vss rppd w=0.5u l=230u
 XRB8 b7 b8 vss rppd w=0.5u l=230u
 XRB9 b8 b9 vss rppd w=0.5u l=230u
 XRB10 b9 b10 vss rppd w=0.5u l=230u
-XRB11 b10 vss vss rppd w=0.5u l=230u
+XRB11 b10 b11 vss rppd w=0.5u l=230u
+XRB12 b11 vss vss rppd w=0.5u l=230u
 
 * vcm filter
-XRF1 tap f1 vss rppd w=0.5u l=2300u                  ; 12 Mohm, 13.9 nV/rtHz at 20 kHz tt, 17.4 at fast
-XRF2 f1 f2 vss rppd w=0.5u l=2300u
-XRF3 f2 f3 vss rppd w=0.5u l=2300u
-XRF4 f3 f4 vss rppd w=0.5u l=2300u
-XRF5 f4 f5 vss rppd w=0.5u l=2300u
-XRF6 f5 f6 vss rppd w=0.5u l=2300u
-XRF7 f6 f7 vss rppd w=0.5u l=2300u
-XRF8 f7 f8 vss rppd w=0.5u l=2300u
-XRF9 f8 f9 vss rppd w=0.5u l=2300u
-XRF10 f9 vcm vss rppd w=0.5u l=2300u
-* Split the filter cap 0.55 to vdd and 0.45 to vss, counting the 1.3 pF of resistor parasitics:
-* vcm then follows a supply ramp with no current through the filter. Only the buffer gate loads it.
+XRF1 tap f1 vss rppd w=0.5u l=2300u                  ; 2.4 Mohm: corner near 3 kHz with the filter cap, and the OTA gate leakage on vcm_ref drops under 5 mV at fast
+XRF2 f1 vcm vss rppd w=0.5u l=2300u
+* Split the filter cap 0.6 to vdd and 0.4 to vss, as the divider: vcm then follows a supply ramp
+* with no current through the filter. Only gates load it: the buffer and the two integrator OTAs.
 XCT1 vcm vdd cap_cmim w=67u l=67u                    ; 2 x 6.7 pF
 XCT2 vcm vdd cap_cmim w=67u l=67u
-XCB vcm vss cap_cmim w=78u l=78u                     ; 9.2 pF
+XCB vcm vss cap_cmim w=77u l=77u                     ; 8.9 pF
 
 * filter bypass timer
 * The start-up sense turns off during the supply ramp, before vcm has settled, so a PTAT
@@ -97,7 +89,7 @@ XMI1 bypass timer vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ; long, limits the cross
 XMI2 bypass timer vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 XMI3 bypass_n bypass vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
 XMI4 bypass_n bypass vss vss sg13_lv_nmos w=0.5u l=4u ng=1
-XMSN tap bypass vcm vss sg13_lv_nmos w=8u l=1u ng=2  ; transmission gate, small beside the 0.58 Mohm divider source
+XMSN tap bypass vcm vss sg13_lv_nmos w=8u l=1u ng=2  ; transmission gate, small beside the 0.56 Mohm divider source
 XMSP tap bypass_n vcm vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * estimated wire loads

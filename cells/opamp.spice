@@ -9,18 +9,16 @@ XM2 n1 inp tail vss sg13_lv_nmos w=16u l=2u ng=4
 XM3 d1 d1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1        ; long, for matching and flicker
 XM4 n1 d1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1
 
-* second stage, 1:5 from a 0.25 uA reference
-XM6 out n1 vdd vdd sg13_lv_pmos w=12u l=1u ng=2      ; weak inversion at 1.25 uA for the second pole
+* second stage, 1:10 from a 0.25 uA reference
+XM6 out n1 vdd vdd sg13_lv_pmos w=24u l=1u ng=4      ; weak inversion at 2.5 uA, gm near 75 uS: second pole near 20 Mrad/s on the OTA gate
 XMB ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1
-XM7 out ibias vss vss sg13_lv_nmos w=5u l=4u ng=5
+XM7 out ibias vss vss sg13_lv_nmos w=10u l=4u ng=10
 
 * compensation
-XCC cz out cap_cmim w=115u l=115u                    ; 20 pF, B = gm1/Cc
-XRZ n1 cz vss rppd w=0.5u l=60u                      ; 31 kohm, just above 1/gm6 so the zero cancels little of the second pole
+XCC1 cz out cap_cmim w=57.5u l=57.5u                 ; 4 x 5 pF, B = gm1/Cc; one MIM may not pass 5625 um2
+XCC2 cz out cap_cmim w=57.5u l=57.5u
+XCC3 cz out cap_cmim w=57.5u l=57.5u
+XCC4 cz out cap_cmim w=57.5u l=57.5u
+XRZ n1 cz vss rppd w=0.5u l=40u                      ; 21 kohm, above 1/gm6: the zero sits near the second pole and the integrator keeps under 1 degree of delay
 
-* estimated wire loads
-Cw1 d1 vss 3f
-Cw2 n1 vss 5f
-Cw3 out vss 5f
-Cw4 tail vss 3f
 .ends opamp

@@ -1,13 +1,13 @@
 * balanced OTA, two matched outputs
 .subckt ota_dual vdd vss inp inn outa outb ibias
 
-* tail, 1:8 from a 0.375 uA reference
-XMB ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1
-XMT tail ibias vss vss sg13_lv_nmos w=8u l=4u ng=8
+* tail, 1:8 from the reference
+XMB ibias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1
+XMT tail ibias vss vss sg13_lv_nmos w=32u l=4u ng=8
 
 * input pair
-XM1 da inp tail vss sg13_lv_nmos w=12u l=40u ng=1
-XM2 db inn tail vss sg13_lv_nmos w=12u l=40u ng=1
+XM1 da inp tail vss sg13_lv_nmos w=4u l=40u ng=1     ; as in ota, so the current gains hold over corners
+XM2 db inn tail vss sg13_lv_nmos w=4u l=40u ng=1
 
 * PMOS mirrors, 3:2, one output device per copy
 XMPA da da vdd vdd sg13_lv_pmos w=7.2u l=6u ng=3
@@ -21,11 +21,4 @@ XMNC dc dc vss vss sg13_lv_nmos w=0.8u l=12u ng=1
 XMNCA outa dc vss vss sg13_lv_nmos w=0.8u l=12u ng=1
 XMNCB outb dc vss vss sg13_lv_nmos w=0.8u l=12u ng=1
 
-* estimated wire loads
-Cw1 da vss 4f
-Cw2 db vss 3f
-Cw3 dc vss 4f
-Cw4 outa vss 5f
-Cw5 outb vss 5f
-Cw6 tail vss 3f
 .ends ota_dual

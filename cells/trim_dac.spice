@@ -5,7 +5,7 @@
 XMR ref ref vss vss sg13_lv_nmos w=15u l=20u ng=15     ; 15 units of 1u/20u, one LSB = ref/15 = 16.7 nA at gm/Id near 24
 
 * tail1 base
-XMB1 tail1 ref vss vss sg13_lv_nmos w=16u l=20u ng=16  ; 16 units, so codes 0 and 15 reach the fast and slow corners; 20 um2 a unit holds code 7 to about 0.5% sigma
+XMB1 tail1 ref vss vss sg13_lv_nmos w=15u l=20u ng=15  ; 15 units: the range spans 2.0 to 1, the corners 1.78 to 1, and the code-0 step stays at 6.7%; 20 um2 a unit holds code 7 to about 0.5% sigma
 
 * tail1 trim groups
 XMG10 g10 ref vss vss sg13_lv_nmos w=1u l=20u ng=1
@@ -16,7 +16,7 @@ XMG13 g13 ref vss vss sg13_lv_nmos w=8u l=20u ng=8
 * tail1 steering
 * A bit at vdd turns the NMOS on into the tail and the PMOS off; at 0 V the PMOS dumps the group into vdd.
 * The off NMOS has its gate at 0 V and its source at the tail, 0.25 V or more below, so it leaks femtoamperes.
-XSN10 g10 trim0 tail1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; only 0.53 V of Vgs at 1.08 V with the tail at 0.55 V, so the width follows the group current to hold the drop near 15 mV
+XSN10 g10 trim0 tail1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; least Vgs at 1.08 V, so the width follows the group current to hold the drop near 15 mV
 XSN11 g11 trim1 tail1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XSN12 g12 trim2 tail1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XSN13 g13 trim3 tail1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
@@ -26,7 +26,7 @@ XSP12 g12 trim2 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 XSP13 g13 trim3 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 
 * tail2 base
-XMB2 tail2 ref vss vss sg13_lv_nmos w=16u l=20u ng=16
+XMB2 tail2 ref vss vss sg13_lv_nmos w=15u l=20u ng=15
 
 * tail2 trim groups
 XMG20 g20 ref vss vss sg13_lv_nmos w=1u l=20u ng=1

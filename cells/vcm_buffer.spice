@@ -1,13 +1,13 @@
-* vcm buffer: two-stage follower that holds vcm low-impedance up to a few times f0
-.subckt vcm_buffer vdd vss inp out ibias
+* vcm buffer: two-stage amplifier, wired as a unity-gain follower by the level above
+.subckt vcm_buffer vdd vss inp inn out ibias
 
 * bias, 1:4 tail and 1:8 output sink from a 0.25 uA reference
 XMB ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1
 XMT tail ibias vss vss sg13_lv_nmos w=4u l=4u ng=4
 XM7 out ibias vss vss sg13_lv_nmos w=8u l=4u ng=8
 
-* input pair, unity-gain follower
-XM1 d1 out tail vss sg13_lv_nmos w=16u l=2u ng=4       ; weak inversion, gm near 15 uS, input noise near 45 nV/rtHz
+* input pair
+XM1 d1 inn tail vss sg13_lv_nmos w=16u l=2u ng=4       ; weak inversion, gm near 15 uS, input noise near 45 nV/rtHz
 XM2 n1 inp tail vss sg13_lv_nmos w=16u l=2u ng=4
 XM3 d1 d1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1
 XM4 n1 d1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+Each entry is a failure met while building the design, with its cause and the fix that went in. The first group comes from the first cut, the second from the repairs of its review and the drawn core.
 
 OTA input pair in triode at the slow corner
 -------------------------------------------
@@ -41,7 +41,7 @@ The first cut reaches 46.8 dB at tt against 54 dB. One `ota` alone gives 1.8 nA 
 
 Per-device noise listing of the kit's OSDI devices
 --------------------------------------------------
-ngspice's integrated per-device noise for the PSP devices does not add up to the total in a large circuit (6.9 nA in quadrature against a 3.2 nA total, whose spectrum integrates to 3.2 nA). `biquad_noise` therefore scales its op-amp, OTA and vcm shares to the total, and they are relative weights only.
+ngspice's integrated per-device noise for the PSP devices does not add up to the total in a large circuit (6.9 nA in quadrature against a 3.2 nA total, whose spectrum integrates to 3.2 nA). The first cut therefore printed its op-amp, OTA and vcm shares only as relative weights, scaled to the total.
 
 THD above 1% with mismatch
 --------------------------
@@ -49,4 +49,73 @@ THD above 1% with mismatch
 
 Stopband feed-through by way of vcm
 -----------------------------------
-With the larger OTA pairs the lp response stops falling near -25 dB at 300 kHz and rises to -20 dB at 1 MHz. Above f0 the whole input current flows in gmr, whose tail then swings by tens of millivolts and couples into vcm through the 2 pF gate of its vcm-side device. The vcm buffer's output impedance rises above a few hundred kHz, and int2's output OTA turns the vcm ripple into lp current. A run with an ideal vcm reaches -57 dB at 1 MHz. This is not fixed yet; no row of the specification bounds the stopband.
+With the larger OTA pairs the lp response stopped falling near -25 dB at 300 kHz and rose to -20 dB at 1 MHz. Above f0 the whole input current flows in gmr, whose tail then swings by tens of millivolts and couples into vcm through the gate of its vcm-side device. The vcm buffer's output impedance rises above a few hundred kHz, and int2's output OTA turned the vcm ripple into lp current. The two integrator OTAs now take their reference from `vcm_ref`, the filtered divider ahead of the buffer, which no OTA tail reaches. The attenuation at 1 MHz went from 20.4 to 43.2 dB at tt on the schematic with no other change, and the rest of the repairs leave 40 dB or more from ten times f0 up to 10 MHz.
+
+Repairs of the first cut and the drawn core
+===========================================
+
+Excess phase from the OTA gates
+-------------------------------
+The 12/40 um pairs put about 3.4 pF of gate on each summing node and on each op-amp output. The `integrator_phase` bench read 8.6 degrees for int1 and 5.3 for int2 at tt, and Q was centred only by a gmb tail 1.87 times gma's. Smaller gates raise the resistor-connected loop's crossover toward the mirror poles, so the two could not be traded freely. These sizes were tried at tt on the schematic (vcm at 0.55 vdd, the first-cut op-amp and the split vcm already in), with the phase of int1 and int2, the worst OTA loop and the noise below and above 1 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA pair, PMOS mirror length
+     - int1, int2 (deg)
+     - worst OTA loop (deg)
+     - noise low, high (nA)
+   * - 12/40, 6 um (first cut)
+     - 8.6, 5.3
+     - 52.9
+     - 0.63, 1.19
+   * - 12/20, 4 um
+     - 3.9, 2.8
+     - 48.5
+     - 0.85, 1.36
+   * - 4/20, 6 um
+     - 2.4, 1.9
+     - 23.1
+     - 0.60, 1.07
+   * - 4/30, 6 um
+     - 3.9, 2.7
+     - 37.8
+     - 0.57, 1.03
+   * - 4/40, 6 um
+     - 5.9, 3.6
+     - 46.7
+     - 0.55, 1.02
+
+A long, narrow pair gives a small gate for its gm, and a low gm, so the op-amp noise referred through gmr falls too. The 4/40 um pair keeps the loop margin, and the op-amp's second stage was doubled to 2.5 uA with its nulling resistor at 21 kohm, which took the op-amp's own delay from about 120 ns to near zero. Together they give 3.9 and 1.9 degrees at tt and at most 4.4 at fast (schematic cells with the wiring that the drawn core extracts to).
+
+THD at the slow corner after the pair change
+--------------------------------------------
+The 4/40 um pair needs about 0.49 V of Vgs at ss, 1.08 V and 0 C. With vcm at 0.55 vdd the OTA tail node sat near 0.11 V, and int2's output OTA, whose input swings 160 mV, pushed its tail device out of saturation on every negative peak: THD was 1.8% at slow. A larger load on lp changed nothing, which ruled out the output devices. vcm was raised to 0.6 vdd, the tail devices were made four times wider for the same current (4/4 and 32/4 um), and int2's output tail was raised to 1.43 times the others. THD at slow is now 0.71%.
+
+Gate leakage through the vcm filter
+-----------------------------------
+Once the integrator OTAs read `vcm_ref`, their gate leakage (about 3 nA at 85 C) flowed through the 12 Mohm vcm filter. vcm_ref settled 35 mV below the divider tap with a 260 us time constant, and the core current took 140 us to settle within 1% at fast, against 50 us. The filter resistor is now 2.4 Mohm, which leaves under 5 mV of drop and settles in 15 to 20 us. The dynamic range changed by less than 0.1 dB.
+
+Q spread with short tail mirrors
+--------------------------------
+The first wider tails were 2/2 and 16/2 um. Across 12 mismatch samples at tt Q spread from 1.04 to 1.15, four samples outside the window. At 4/4 and 32/4 um the same samples spread from 1.04 to 1.10.
+
+One MIM device per Miller capacitor
+-----------------------------------
+The kit's DRC allows at most 5,625 um2 in one cap_cmim (MIM.g), and each 20 pF Miller capacitor was one 115 x 115 um device. It is now four 57.5 um units in parallel under one plate pair.
+
+Signal coupled by the core's wiring
+-----------------------------------
+The first drawing of the core passed DRC and LVS, but its stopband was 30 dB on the extracted netlist against 40 dB on the schematic. The routing ran iin beside lp (47 fF), iin beside vcm_ref (68 fF), bp_node beside vcm (72 fF) and bp beside bp_node (39 fF), and inside `ota_dual` the outa track ran next to the mirror gates that also drive outb. The summing nodes now run in their own gutter between vss shields, every signal track in a channel has a rail beside it, and the tracks inside the cells were reordered. Each of those pairs is now below 3 fF, the wiring on each summing node fell from about 350 to 185 fF, and the extracted stopband is 40.5 dB at tt.
+
+Bench faults met on the way
+---------------------------
+- The `integrator_phase` bench first held each open integrator at its operating point with a high-gain servo; the operating point did not converge and ngspice fell back to a transient operating point, which left the servo state wherever it was. The bench now closes each integrator at DC only, through 1 MH with 1 F to its AC input.
+- In the same bench, the load replicas shared the DAC tail and bias outputs with the integrator under test, which halved its B. Replicas now run from bench currents.
+- A wire-load capacitor written on an op-amp's `tail`, which is a port, made a new floating node and broke the operating point. Wire loads go only on inner nets.
+- `ota_loop` replicas with one input on vcm and the other on vcm_ref carried the buffer offset as output current into the test node; replica inputs are now tied together.
+- The loop-gain measure unwrapped the phase from 10 Hz, where the op-amp loop starts near 180 degrees, and read 445 degrees of margin. The margin is now the phase of -loop at the crossover.
+
+Per-device noise shares on an extracted core
+--------------------------------------------
+The extracted core is flat and its devices are renumbered, so the op-amp and OTA shares that `biquad_noise` used to print cannot be grouped any more. The bench now prints the noise below and above 1 kHz instead.

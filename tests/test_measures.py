@@ -99,7 +99,94 @@ def expected_pm(ratio):
     return 90 - math.degrees(math.atan(x * ratio))
 
 
-@pytest.mark.parametrize("r2", [1e3, 3e3])
+@pytest.mark.parametrize("r2", [1e3, 3e3, 3e4])
 def test_phase_margin_of_a_known_loop(tmp_path, r2):
     log = run(LOOP.format(r2=r2), tmp_path)
     assert value(log, "pm") == pytest.approx(expected_pm(r2 / 1e3), abs=0.3)
+
+
+# The same RLC low-pass, with part of the input fed straight to the sense so that the stopband floors at 20 log(a).
+STOPBAND = """* known stopband
+iin 0 n dc 0 ac 1u
+r1 n 0 {r}
+c1 n 0 {c}
+l1 n m 1m
+ifeed 0 m dc 0 ac {a}u
+vsense m 0 0
+.control
+ac dec 50 10 10Meg
+.include benches/lib/f0q.inc
+.include benches/lib/stopband.inc
+echo "stopband_db = $&stopband_db"
+.endc
+.end
+"""
+
+
+def stopband(tmp_path, a):
+    c = 1 / ((2 * math.pi * 50e3) ** 2 * 1e-3)
+    return value(run(STOPBAND.format(r=math.sqrt(1e-3 / c), c=c, a=a), tmp_path), "stopband_db")
+
+
+def expected_stopband(a):
+    """Least attenuation of 1/(1 - x^2 + jx) + a from x = 10 to 200 (500 kHz to 10 MHz), against 0 dB."""
+    worst = max(abs(1 / complex(1 - x * x, x) + a) for x in [10 * 20 ** (k / 2000) for k in range(2001)])
+    return -20 * math.log10(worst)
+
+
+def test_stopband_of_a_plain_lowpass_is_its_attenuation_at_ten_f0(tmp_path):
+    assert stopband(tmp_path, 0) == pytest.approx(10 * math.log10(99 ** 2 + 10 ** 2), abs=0.2)
+
+
+@pytest.mark.parametrize("a", [0.02, 0.001])
+def test_stopband_takes_the_worst_end(tmp_path, a):
+    # 0.02 floors the top of the band at 34 dB; 0.001 leaves the worst point at ten times f0
+    assert stopband(tmp_path, a) == pytest.approx(expected_stopband(a), abs=0.3)
+
+
+# Parallel RLC driven by a current: the inductor current is the low-pass of f0 and Q, the resistor current
+# a band-pass centred exactly on f0, whose -3 dB edges lie at f0 (sqrt(5) -+ 1)/2 for Q = 1.
+BANDPASS = """* known band-pass
+iin 0 n dc 0 ac 1u
+r1 n p {r}
+vsensebp p 0 0
+c1 n 0 {c}
+l1 n m 1m
+vsense m 0 0
+.control
+ac dec 100 10 10Meg
+.include benches/lib/f0q.inc
+{override}
+let hbp = db(i(vsensebp)/1u)
+{after}
+.include benches/lib/bpcentre.inc
+echo "bp_centre_khz = $&bp_centre_khz"
+echo "bp_low = $&bp_low"
+echo "bp_offset_pct = $&bp_offset_pct"
+.endc
+.end
+"""
+
+
+def bandpass(tmp_path, override="", after=""):
+    c = 1 / ((2 * math.pi * 50e3) ** 2 * 1e-3)
+    return run(BANDPASS.format(r=math.sqrt(1e-3 / c), c=c, override=override, after=after), tmp_path)
+
+
+def test_bp_centre_of_a_known_bandpass(tmp_path):
+    log = bandpass(tmp_path)
+    assert value(log, "bp_centre_khz") == pytest.approx(50.0, rel=2e-3)
+    assert value(log, "bp_low") == pytest.approx(50e3 * (math.sqrt(5) - 1) / 2, rel=3e-3)
+    assert value(log, "bp_offset_pct") == pytest.approx(0, abs=0.2)
+
+
+def test_bp_offset_against_another_f0(tmp_path):
+    log = bandpass(tmp_path, override="let f0 = 45e3")
+    assert value(log, "bp_offset_pct") == pytest.approx(100 * 5 / 45, rel=5e-3)
+
+
+def test_bp_centre_of_a_response_with_no_low_edge_fails(tmp_path):
+    # a low-pass in place of the band-pass peaks at its first point and never rises through its -3 dB level
+    log = bandpass(tmp_path, after="let hbp = hdb")
+    with pytest.raises(AssertionError):
+        value(log, "bp_centre_khz")

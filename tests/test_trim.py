@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -58,3 +59,16 @@ def test_a_simulation_error_fails_the_search():
 def test_a_measure_error_alone_drops_only_its_point():
     text = log((6, 50.2e3, 1.0)) + "\nError: measure  f0  when(WHEN) : out of interval\n meas ac f0 when hph=target failed!\n" + log((7, 50.3e3, 1.0))
     assert trim.points(text) == {6: (50.2e3, 1.0)}
+
+
+DRAWN = ("core", "integrator", "ota_dual", "opamp")
+
+
+def test_the_search_deck_takes_the_core_from_the_netlist():
+    # The core's own schematics must not reach the deck, or the search would simulate them instead of the layout;
+    # cells/ota.spice is there for the next-stage loads of the bench.
+    text = trim.deck("HEADER", "NETLIST", 1.2)
+    included = re.findall(r"(?m)^\.include (\S+)$", text)
+    assert "HEADER" in included and "NETLIST" in included
+    assert not [path for path in included if Path(path).stem in DRAWN]
+    assert text.count("alter vtrim3 dc=1.2") == 8
