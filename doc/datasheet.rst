@@ -3,14 +3,16 @@ woodwind-biquad datasheet
 
 woodwind-biquad is a current-mode second-order low-pass filter for IHP SG13G2, centred at 50 kHz with a Q of 1, for 1.08 to 1.32 V and 0 to 85 C. It is built from OTAs and Miller op-amps only. Each integrator uses the op-amp's gain-bandwidth product B = gm/Cc as its integrating element and a dual-output OTA to turn the op-amp output back into current, so w0 = sqrt(A_G1 A_G2 B1 B2) and Q = (gma/gmb) sqrt(A_G2 B2 / (A_G1 B1)), with A_G1 = gm_o1/gmr and A_G2 = gm_o2/gma. The op-amp input pairs run in deep weak inversion, so B is proportional to their tail current, which a four-bit DAC sets from the bias reference.
 
-Every figure on this page comes from `signoff run signoff/biquad.toml` on the schematic, since the core is not drawn yet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and capacitors). Mismatch figures come from 30 fixed-seed samples at tt.
+Every figure on this page comes from one `signoff run signoff/biquad.toml`, which simulates the core as drawn by layout/core.py and extracted by Magic (capacitance only) inside the transistor-level biquad, with bias, vcm buffer and DAC on their schematics. The integrator excess phase is the exception: its block bench opens each integrator on the schematic cells and adds the wiring that the extraction gives the summing nodes and op-amp outputs. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and capacitors). Mismatch figures come from 30 fixed-seed samples.
 
 Operation
 ---------
 
 The input current enters the hp summing node, which a resistor-connected OTA (gmr) holds near vcm. Integrator 1 reads hp against vcm and drives bp, where gma acts as the resistor, and gmb feeds bp back into hp with an inversion to set Q. Integrator 2 reads bp on its inverting input and drives hp and the lp output. The lp output is inverting, so lp = -iin at DC, and its phase starts at 180 degrees.
 
-We measure f0 where the lp phase has moved 90 degrees from its value at 10 Hz, and Q as the gain at f0 over the gain at 1 kHz. The input is 1 uA through 10 Mohm in parallel with 0.2 pF, as an OTA output would drive it, and lp and bp each drive a resistor-connected `ota` of the next stage. The lp current is sensed by a 0 V source in series with that load.
+vcm sits at 0.6 vdd. The resistor-connected OTAs and the op-amps take it from a two-stage buffer. The two integrator OTAs take it from `vcm_ref`, the filtered divider ahead of that buffer: their output currents follow their reference directly, and the buffered vcm carries the ripple that the other OTAs' tails couple into it.
+
+We measure f0 where the lp phase has moved 90 degrees from its value at 10 Hz, and Q as the gain at f0 over the gain at 1 kHz. The input is 1 uA through 10 Mohm in parallel with 0.2 pF, as an OTA output would drive it, and lp and bp each drive a resistor-connected `ota` of the next stage, sensed by 0 V sources in series with those loads.
 
 Ports
 -----
@@ -35,7 +37,7 @@ Ports
      - band-pass current into a node held near vcm
    * - vcm
      - output
-     - 0.55 vdd from the on-chip buffer, for the next stage's reference
+     - 0.6 vdd from the on-chip buffer, for the next stage's reference
    * - trim3 .. trim0
      - input
      - static trim code, trim3 the MSB; code 7 is nominal
@@ -53,89 +55,128 @@ Results
      - fast
    * - f0 at code 7
      - 45 to 55 kHz at tt
-     - 50.86 kHz
-     - 38.00 kHz
-     - 69.05 kHz
+     - 51.28 kHz
+     - 38.53 kHz
+     - 68.73 kHz
    * - f0 after the trim search
      - 48 to 52 kHz
-     - 50.86 kHz (code 7)
-     - 50.33 kHz (code 15)
-     - 48.97 kHz (code 0)
+     - 49.07 kHz (code 6)
+     - 50.12 kHz (code 14)
+     - 50.81 kHz (code 1)
+   * - f0 at codes 0 and 15
+     -
+     - 35.5, 68.9 kHz
+     - 26.7, 51.8 kHz
+     - 47.8, 92.1 kHz
    * - Q at the trimmed code
      - 0.88 to 1.12
-     - 1.013
-     - 1.052
-     - 0.989
+     - 0.991
+     - 1.003
+     - 1.012
+   * - Q at code 7
+     -
+     - 0.998
+     - 0.983
+     - 1.054
    * - lp gain at 1 kHz
      - -0.5 to 0.5 dB
-     - -0.11 dB
-     - -0.11 dB
-     - -0.12 dB
-   * - THD at lp, 5 kHz, 1 uA peak
+     - -0.20 dB
+     - -0.19 dB
+     - -0.22 dB
+   * - stopband, least attenuation from 10 f0 to 10 MHz
+     - at least 36 dB
+     - 40.5 dB
+     - 40.4 dB
+     - 42.1 dB
+   * - bp centre at code 7 (offset from lp f0)
+     - stretch: within 5%
+     - 54.1 kHz (5.5%)
+     - 40.0 kHz (3.9%)
+     - 75.0 kHz (9.1%)
+   * - THD at lp, 5 kHz, 1 uA peak, code 7
      - at most 1%
-     - 0.33%
-     - 0.70%
-     - 0.17%
-   * - dynamic range, estimate from .noise, 1 Hz to 200 kHz
+     - 0.24%
+     - 0.73%
+     - 0.18%
+   * - dynamic range at the trimmed code, estimate from .noise, 1 Hz to 200 kHz
      - at least 54 dB
-     - 53.8 dB
-     - 54.8 dB
-     - 52.4 dB
-   * - output noise at lp, 1 Hz to 200 kHz
-     - 
-     - 1.44 nA
-     - 1.29 nA
-     - 1.70 nA
+     - 55.2 dB
+     - 55.9 dB
+     - 54.1 dB
+   * - output noise at lp, 1 Hz to 1 kHz and 1 kHz to 200 kHz
+     -
+     - 0.59, 1.08 nA
+     - 0.53, 1.00 nA
+     - 0.66, 1.22 nA
    * - supply current, settled, no input
      - at most 60 uA at tt
-     - 44.3 uA
-     - 36.8 uA
-     - 57.0 uA
+     - 48.8 uA
+     - 39.5 uA
+     - 63.6 uA
    * - bias settling after a 10 us supply ramp
      - at most 50 us
-     - 15.6 us
-     - 6.4 us
-     - 15.3 us
+     - 16.9 us
+     - 18.8 us
+     - 14.4 us
+   * - integrator excess phase at 50 kHz, int1 and int2
+     - at most 5 deg
+     - 3.9, 1.9 deg
+     - 4.2, 1.9 deg
+     - 4.4, 2.2 deg
    * - op-amp phase margin at unity gain with its OTA load
      - at least 60 deg
-     - 88.7 deg
-     - 88.5 deg
-     - 88.7 deg
-   * - op-amp effective delay at 50 kHz (tau_b)
-     - 
-     - 72 ns
-     - 112 ns
-     - 50 ns
-   * - resistor-connected OTA loops, hp / bp / lp load
+     - 90.2 deg
+     - 90.1 deg
+     - 90.2 deg
+   * - worst resistor-connected OTA loop
      - at least 45 deg
-     - 55.2 / 75.1 / 52.9 deg
-     - 56.8 / 75.1 / 54.4 deg
-     - 55.0 / 74.8 / 52.7 deg
+     - 47.0 deg
+     - 47.6 deg
+     - 47.5 deg
+   * - vcm buffer phase margin with every gate on vcm
+     - at least 45 deg
+     - 73.1 deg
+     - 76.6 deg
+     - 66.9 deg
+   * - bias Vgs/R follower loop phase margin
+     - at least 45 deg
+     - 87.3 deg
+     - 88.4 deg
+     - 85.4 deg
+   * - DAC smallest step over its mean step
+     - at least 0.5
+     - 1.000
+     - 1.000
+     - 0.997
    * - lp DC current at code 7
-     - 
-     - 41 nA
-     - 18 nA
-     - 57 nA
+     -
+     - 55 nA
+     - 32 nA
+     - 67 nA
 
-Across the 30 mismatch samples at code 7 and tt, Q lies between 0.975 and 1.065 (limit 0.88 to 1.12) and the untrimmed f0 between 48.0 and 53.3 kHz. The dynamic range misses its row at tt and at fast, and is listed in `signoff/pending`. In a development run at fast with the same OTAs, made before int2's output tail was raised, replacing both op-amps by noiseless integrators took the output noise from 1.62 to 1.21 nA, so the op-amps now give about two thirds of the noise power that separates the fast corner from its row. The supply current at the fast corner is 57.0 uA, which the specification does not bound.
+Across the 30 mismatch samples at code 7 and tt, Q lies between 0.960 and 1.049 (limit 0.88 to 1.12) and the untrimmed f0 between 49.8 and 53.4 kHz. After the trim search, 30 samples at slow and 30 at fast all land between 48.8 and 51.4 kHz. The supply current at the fast corner is 63.6 uA, which the specification does not bound; the 30 uA stretch target is not met, as the design review of the plan worked out for class-A OTAs that deliver 1 uA peak at the slow corner.
+
+The drawn core (signoff run signoff/core.toml) passes DRC with zero errors and matches its schematic in LVS. It measures 56,176 um2, and Q of the biquad around it at code 7 is 0.998, 0.983 and 1.054 at tt, slow and fast. The project's own check of LU.b and the wide-metal spacing (layout/check_rules.py) finds no violation.
 
 .. image:: lp_response.png
 
 .. image:: trim_curve.png
 
-The trim curves come from the `trim` bench of the same run, which steps all 16 codes in one ngspice session at each corner. One LSB moves f0 by about 4% at tt. The untrimmed f0 spreads from 38.0 to 69.0 kHz over the corners, and the search ends at code 15 at slow and at code 0 at fast, so the range has no spare code at either end.
+.. image:: core_layout.png
 
-Crossings
----------
+The trim curves come from the `trim` bench of the same run, which steps all 16 codes in one ngspice session at each corner. One LSB moves f0 by about 4.5% at tt and 6.3% at code 0 at fast. The untrimmed f0 spreads from 38.5 to 68.7 kHz over the corners. The range spans 2.0 to 1, so a die at the fast corner can run 9% faster than nominal and one at the slow corner 8% slower before the range runs out.
 
-`make crossings` runs the shortest benches outside CI at four corners that the specification's ranges allow beyond the three sign-off corners: fast transistors and passives at 85 C with 1.08 V (fast_low), slow ones at 0 C with 1.32 V (slow_high), and slow transistors with fast passives (ss_bcs) and the reverse (ff_wcs). The summary is `crossings/results.txt`. Every row holds there except the dynamic range, which is already open. The untrimmed f0 spans 42.8 to 62.9 kHz, trimmed f0 49.1 to 49.9 kHz, Q 0.97 to 1.05, THD at most 0.44% (slow_high), bias settling at most 21.8 us, and the worst OTA loop keeps 52.9 degrees. The dynamic range is 52.8 to 54.4 dB there. The function_tt line in that file judges f0 at code 7 away from tt, where the specification does not bind it.
+Runs outside CI
+---------------
 
-`make thd-offsets` runs the THD bench over 30 mismatch samples at slow and fast_low (`crossings/thd_offsets.txt`). All 60 runs stay within 1%, the worst at 0.92% (slow), although offsets leave up to about 0.2 uA of DC on lp.
+`make crossings` runs the shortest benches at four corners that the specification's ranges allow beyond the three sign-off corners: fast transistors and passives at 85 C with 1.08 V (fast_low), slow ones at 0 C with 1.32 V (slow_high), and slow transistors with fast passives (ss_bcs) and the reverse (ff_wcs). `make mismatch` runs biquad_ac over 200 samples at each sign-off corner, and `make thd-offsets` the THD bench over 200 samples at slow and at fast_low. Their generated records are in crossings/, and the results are summarised below.
 
-Known limits of this cut
-------------------------
+CROSSINGS_SUMMARY
 
-- The stopband stops falling near -25 dB at about 300 kHz and rises to -20 dB at 1 MHz. A development run with vcm held by an ideal source reaches -57 dB at 1 MHz, so the path is signal coupled into vcm through the large OTA pair gates, where the buffer's output impedance rises above a few hundred kHz.
-- The dynamic range is up to 1.6 dB short of its row, at fast, where the nominal code leaves f0 at 69 kHz and the op-amps give most of the noise.
-- Each integrator carries far more excess phase than the 60 ns of the plan (about 70 ns from the op-amp, whose load is now the 3.4 pF gate of the large OTA pair, plus a summing-node pole near 0.9 MHz). Q is centred by a gmb tail 1.87 times gma's, and holds over corners and mismatch, but it depends on that delay.
-- The real-number model, the drawn core and its extraction are not built yet.
+Known limits
+------------
+
+- bp's centre sits 3.9 to 9.1% above lp's f0 at code 7, against a stretch target of 5%. The cause of the difference has not been traced yet.
+- The resistor-connected OTA loops keep 47 degrees, 2 degrees above their row. A faster mirror would cost flicker noise (doc/failures.rst).
+- The dynamic range at fast is 54.1 dB, 0.1 dB above its row.
+- The real-number model, the tau_b comparison and the error budget are not built yet (signoff/pending).

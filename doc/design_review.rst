@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. Each finding below was shown with a failing case worked by hand from the process data, the kit's model cards and the thesis. The table keeps the case, how serious it is, what the plan did about it, and the run in this project that covers it. A row of `signoff/pending` is named where the covering run still misses.
+The plan was reviewed before any circuit existed. Each finding below was shown with a failing case worked by hand from the process data, the kit's model cards and the thesis. The table keeps the case, how serious it is, what the plan did about it, and the run in this project that covers it. Figures come from `signoff run signoff/biquad.toml` on the extracted core with schematic bias, buffer and DAC, unless a row says otherwise. A row of `signoff/pending` is named where the covering run still misses.
 
 Findings on the plan
 --------------------
@@ -19,12 +19,12 @@ Findings on the plan
      - With 10 pF of Miller capacitance and 2 uA weak-inversion OTAs, op-amp 2's noise spreads over about twice op-amp 1's bandwidth and int2's outb devices reach lp unfiltered, so the dynamic range lands near 51 dB.
      - serious
      - Cc of 20 pF, OTA pairs near 15 uS at a 3 uA tail, noise budgeted term by term at the fast corner.
-     - dynamic_range row at every corner; `biquad_noise` prints the op-amp, OTA and vcm shares. Still missed at tt and fast (53.8 and 52.4 dB), see `biquad:spec:dynamic_range`.
+     - dynamic_range row at every corner, at the code that `biquad_noise` finds by its own trim search. Met on the third attempt: 55.2, 55.9 and 54.1 dB at tt, slow and fast (extracted core).
    * - DR-2
      - vcm is differential at each `ota_dual`, whose other input is an op-amp output. A plain 300 kohm divider puts 1.4 nA of noise on lp.
      - serious
-     - vcm filtered in `bias` (14 nV/rtHz at 20 kHz) and then driven by `vcm_buffer`, because the OTA gates also couple signal into vcm; the vcm share (bias and buffer) and the vcm settling time are printed.
-     - dynamic_range row; `bias_startup` prints vcm_settle_us.
+     - vcm filtered in `bias` and driven by `vcm_buffer`. The integrator OTAs take the filtered node itself (`vcm_ref`), which no OTA tail reaches (FC-1). The filter resistor is 2.4 Mohm, so the OTA gate leakage drops under 5 mV across it.
+     - dynamic_range row; `bias_startup` prints vcm_settle_us; `buffer_loop` shows the buffer's margin.
    * - DR-3
      - A resistor-connected OTA crosses over at gm/C_node, so the lightest node (the next-stage load on lp) is the least stable, not the heaviest.
      - serious
@@ -34,7 +34,7 @@ Findings on the plan
      - With the second pole at 10 Mrad/s plus the summing-node pole, Q rises by about 7%, past the 12% budget. The printed error terms of the thesis give 1/w0 and 1/Q, with the opposite sign.
      - serious
      - One effective delay per integrator of at most 60 ns, Q centred by the gmb:gma tail ratio, f0 and q defined as the benches measure them.
-     - q and q_mismatch rows; `opamp_loop` prints wb_mrad and tau_b_ns. The op-amp delay is 72 ns at tt and 112 ns at slow, above the plan's 60 ns, because it now drives 3.4 pF of OTA gate; Q is centred by a gmb tail 1.87 times gma's and holds 0.97 to 1.07 over corners and mismatch. The comparison with the thesis' error terms waits for the model.
+     - q and q_mismatch rows, and the excess_phase row (FC-2). The op-amp's own delay is now near zero (its nulling zero sits on its second pole), and each integrator's excess phase, summing node included, is at most 4.4 degrees. The comparison with the thesis' error terms waits for the model.
    * - DR-5
      - Thirty samples must all pass, so the random part of Q needs 3.2 sigma inside its share, not 3.
      - moderate
@@ -68,8 +68,8 @@ Findings on the plan
    * - DR-11
      - At the fast corner the search ends at code 0, and a long off switch leaks into the tail.
      - serious
-     - Units steer to the tail or to vdd, base of 16 LSB (lowered from the plan's 18 after the simulated spread), switches checked for leakage at 85 C.
-     - f0_trimmed row at fast; `trim` prints the code and f0 at every code.
+     - Units steer to the tail or to vdd, base of 15 LSB (lowered from the plan's 18 after the simulated spread, FC-3), switches checked for leakage at 85 C.
+     - f0_trimmed and f0_trimmed_mismatch rows; `trim` prints the code and f0 at every code.
    * - DR-12
      - A linear model gets the amplitude sweep wrong.
      - moderate
@@ -102,7 +102,7 @@ Cases from the second review
      - Trimmed f0, Q and the Q mismatch run are bound on the extracted core, but a configuration of kind models would judge the schematic.
      - serious
      - Once the core is drawn it gets its `layout` key in `signoff/biquad.toml`, so `trim` and `biquad_ac` (with its 30 samples) simulate the extracted core inside the transistor-level biquad, plus `signoff/core.toml` of kind analog for DRC and LVS.
-     - Not built yet: `core_layout` in `signoff/pending`.
+     - Built: `signoff/biquad.toml` simulates the core as drawn and extracted, and `signoff/core.toml` runs its DRC, LVS and extraction.
    * - R2-2
      - An f0 taken 90 degrees from the 1 kHz phase reads about 1% high, because a 50 kHz low-pass has already turned 1.15 degrees at 1 kHz.
      - serious
@@ -113,3 +113,96 @@ Cases from the second review
      - moderate
      - settle_us is the slowest of the DAC reference, both op-amp tails and the core's supply current, in the complete biquad. The vcm filter in `bias` is bypassed by a transmission gate for the first 54 to 117 us after power-up, and a buffer drives vcm.
      - bias_settling row at every corner.
+
+Findings on the first cut
+-------------------------
+
+The first cut was reviewed with its own runs and with runs that held vcm ideal or loaded it. Each finding below names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - FC-1
+     - The stopband floored near -25 dB at 300 kHz and rose to -17 dB at 2 MHz, because gmr's swinging tail coupled signal into vcm and int2's output OTA turned vcm into lp current.
+     - serious
+     - The integrator OTAs read `vcm_ref`, the filtered divider ahead of the buffer. The drawn core keeps iin, bp_node, lp and bp away from the references, with vss shields.
+     - Project row `stopband`, at least 36 dB: 40.5, 40.4 and 42.1 dB at tt, slow and fast.
+   * - FC-2
+     - About 17 degrees of excess phase per integrator from the 3.4 pF OTA gates on the summing nodes and op-amp outputs; Q set by parasitics.
+     - serious
+     - OTA pairs 4/40 um (160 um2), op-amp second stage at 2.5 uA with a 21 kohm nulling resistor, gmb tail 1.8 times gma's. The cost in noise is the table in doc/failures.rst.
+     - Project row `excess_phase`, at most 5 degrees: 3.9, 4.2 and 4.4 degrees (`integrator_phase`, schematic cells with the core's extracted wiring). bp's centre is printed beside f0 with the stretch row `bp_centre`, still missed at tt (5.5%) and fast (9.1%).
+   * - FC-3
+     - The code range ended exactly at the slow and fast corners, so dies that mismatch moved further fell outside 48 to 52 kHz.
+     - serious
+     - DAC base of 15 units, so the range spans 2.0 to 1 against 1.78 to 1 between the corners, centred by the DAC reference. The code-0 step is 6.7%.
+     - Project row `f0_trimmed_mismatch`, 30 samples at slow and at fast: 48.8 to 51.4 kHz.
+   * - FC-4
+     - Dynamic range 53.8 dB at tt and 53.1 dB at fast at the trimmed codes, with the OTAs giving most of the noise.
+     - serious
+     - `biquad_noise` runs its own trim search and measures at that code. The lower-gm OTAs and the quiet vcm_ref lowered the noise.
+     - dynamic_range row: 55.2, 55.9 and 54.1 dB at codes 6, 14 and 1. The bench prints the noise below 1 kHz (0.59, 0.53, 0.66 nA) and above (1.08, 1.00, 1.22 nA).
+   * - FC-5
+     - THD with offsets reached 0.92% against 1% in 60 samples.
+     - moderate
+     - Wider OTA tails and int2's output tail at 1.43 times the others; vcm at 0.6 vdd.
+     - `make thd-offsets`, 200 samples at slow and at fast with 1.08 V, outside CI, recorded in crossings/thd_offsets.txt.
+   * - FC-6
+     - benches/dac_sweep.sp was in no configuration.
+     - moderate
+     - Joined to signoff/biquad.toml; an unsettled code now fails the run.
+     - Project row `dac_monotonic`, smallest step at least 0.5 LSB: 0.997 or more at every corner.
+   * - FC-7
+     - No stability shown for the vcm buffer or the Vgs/R follower loop in `bias`.
+     - serious
+     - The buffer's inverting input is now a pin, wired as a follower at the top, so its loop can be opened. The bias loop is opened inside a copy of the netlist made by the bench.
+     - Project rows `buffer_stability` (73, 77 and 67 degrees) and `bias_loop_stability` (87, 88 and 85 degrees), each with its real load.
+
+Findings on the plan for the repairs and the layout
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3-1
+     - Circuit faults patched into drawn cells would no longer reach the benches that simulate the extracted core.
+     - serious
+     - One fault in `bias` (gmb tail drawn like gma's) and one in the op-amp, caught by the block bench that simulates its schematic (nulling resistor drawn short). The layout fault is a patch to layout/core.py.
+     - `faults` in both configurations: spec:q, spec:excess_phase and lvs:core.
+   * - R3-2
+     - The trim search wrote its own deck with the core's schematics, and would have gone on simulating them.
+     - serious
+     - `trim` and `biquad_noise` list `core` in their cells and include only the levels above it.
+     - tests/test_trim.py and tests/test_noise_search.py check that the decks include no schematic of the core or of the cells inside it.
+   * - R3-3
+     - LVS refuses ideal capacitors, so the drawn cells lost their estimated wire loads, also in the block benches.
+     - moderate
+     - `opamp_loop`, `ota_loop` and `integrator_phase` add them on the inner nets from the bench; `integrator_phase` also adds the summing-node and op-amp-output wiring that the core extracts to.
+     - Those benches.
+   * - R3-4
+     - A model with resistive summing nodes would miss f0 by several percent.
+     - serious
+     - Taken into the model's plan: each node as g + sC.
+     - Not built yet: `model` in signoff/pending.
+   * - R3-5
+     - The vcm buffer's stability was not shown.
+     - serious
+     - As FC-7.
+     - `buffer_stability`.
+   * - R3-6
+     - Excess phase left as a stretch row would be frozen in the layout.
+     - serious
+     - A gating row, met before the core was drawn and again with its wiring.
+     - `excess_phase`.

@@ -1,4 +1,4 @@
-"""Datasheet plots from a finished `signoff run signoff/biquad.toml`: the lp response at tt and the trim curves."""
+"""Datasheet plots from a finished `signoff run signoff/biquad.toml`: the lp and bp responses and the trim curves."""
 import re
 import sys
 from pathlib import Path
@@ -15,7 +15,7 @@ CORNERS = ("tt", "slow", "fast")
 
 def response(corner):
     rows = [line.split() for line in (RUN / "biquad_ac" / corner / "lp_response.txt").read_text().splitlines() if line.strip()]
-    return [float(row[0]) for row in rows], [float(row[1]) for row in rows], [float(row[3]) for row in rows]
+    return [float(row[0]) for row in rows], [float(row[1]) for row in rows], [float(row[3]) for row in rows], [float(row[5]) for row in rows]
 
 
 def trim_curve(corner):
@@ -29,17 +29,18 @@ def trim_curve(corner):
 def main():
     figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     for corner in CORNERS:
-        frequency, magnitude, angle = response(corner)
-        gain.semilogx(frequency, magnitude, label=corner)
+        frequency, magnitude, angle, band = response(corner)
+        line, = gain.semilogx(frequency, magnitude, label=f"lp {corner}")
+        gain.semilogx(frequency, band, linestyle="--", color=line.get_color(), label=f"bp {corner}")
         phase.semilogx(frequency, angle, label=corner)
-    gain.set_ylabel("lp gain (dB)")
-    gain.set_ylim(-40, 5)
-    gain.legend()
+    gain.set_ylabel("gain (dB)")
+    gain.set_ylim(-70, 5)
+    gain.legend(fontsize=7, ncol=2)
     gain.grid(True, which="both", alpha=0.3)
     phase.set_ylabel("lp phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.grid(True, which="both", alpha=0.3)
-    figure.suptitle("iin to lp at code 7, schematic (signoff run signoff/biquad.toml)", fontsize=9)
+    figure.suptitle("iin to lp and bp at code 7, extracted core (signoff run signoff/biquad.toml)", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/lp_response.png")
 
@@ -52,7 +53,7 @@ def main():
     axis.set_ylabel("f0 (kHz)")
     axis.grid(True, alpha=0.3)
     axis.legend()
-    axis.set_title("f0 against trim code, schematic (signoff run signoff/biquad.toml)", fontsize=9)
+    axis.set_title("f0 against trim code, extracted core (signoff run signoff/biquad.toml)", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/trim_curve.png")
     return 0
