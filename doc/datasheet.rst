@@ -171,7 +171,9 @@ Runs outside CI
 
 `make crossings` runs the shortest benches at four corners that the specification's ranges allow beyond the three sign-off corners: fast transistors and passives at 85 C with 1.08 V (fast_low), slow ones at 0 C with 1.32 V (slow_high), and slow transistors with fast passives (ss_bcs) and the reverse (ff_wcs). `make mismatch` runs biquad_ac over 200 samples at each sign-off corner, and `make thd-offsets` the THD bench over 200 samples at slow and at fast_low. Their generated records are in crossings/, and the results are summarised below.
 
-CROSSINGS_SUMMARY
+At the four crossing corners (crossings/results.txt, extracted core) every row holds except two, both at fast_low (ff, 85 C, 1.08 V): THD at 1.12% against 1%, and the integrator excess phase at 5.6 degrees against 5. The untrimmed f0 spans 43.5 to 62.1 kHz there, trimmed f0 49.0 to 51.3 kHz, Q 0.96 to 1.10, the dynamic range 54.6 to 55.5 dB, the stopband at least 39.1 dB, and the worst OTA loop keeps 46.2 degrees. The function_tt line in that file judges f0 at code 7 away from tt, where the specification does not bind it.
+
+Over 200 mismatch samples at each sign-off corner (crossings/mismatch.txt), Q stays within 0.94 and 1.10 and the lp gain at 1 kHz within its limits; f0 at code 7 has a sigma of 0.87 kHz at tt, and offsets leave between -50 and 217 nA of DC on lp. THD over 200 samples (crossings/thd_offsets.txt) stays within 0.69 to 0.87% at slow, but 168 of the 200 samples at fast_low exceed 1% (the worst 2.0%). Both crossing misses are open in signoff/pending, with the attempts in doc/failures.rst.
 
 Known limits
 ------------
@@ -179,4 +181,5 @@ Known limits
 - bp's centre sits 3.9 to 9.1% above lp's f0 at code 7, against a stretch target of 5%. The cause of the difference has not been traced yet.
 - The resistor-connected OTA loops keep 47 degrees, 2 degrees above their row. A faster mirror would cost flicker noise (doc/failures.rst).
 - The dynamic range at fast is 54.1 dB, 0.1 dB above its row.
+- THD and the integrator excess phase miss at 85 C with ff devices and 1.08 V, a crossing outside the sign-off corners.
 - The real-number model, the tau_b comparison and the error budget are not built yet (signoff/pending).

@@ -152,7 +152,7 @@ The first cut was reviewed with its own runs and with runs that held vcm ideal o
      - THD with offsets reached 0.92% against 1% in 60 samples.
      - moderate
      - Wider OTA tails and int2's output tail at 1.43 times the others; vcm at 0.6 vdd.
-     - `make thd-offsets`, 200 samples at slow and at fast with 1.08 V, outside CI, recorded in crossings/thd_offsets.txt.
+     - `make thd-offsets`, 200 samples at slow and at fast with 1.08 V, outside CI, recorded in crossings/thd_offsets.txt. At slow all 200 stay within 0.69 to 0.87%. At fast with 1.08 V, 168 of 200 exceed 1% (nominal die 1.12%); still open and listed in signoff/pending, see doc/failures.rst.
    * - FC-6
      - benches/dac_sweep.sp was in no configuration.
      - moderate

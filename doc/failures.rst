@@ -119,3 +119,37 @@ Bench faults met on the way
 Per-device noise shares on an extracted core
 --------------------------------------------
 The extracted core is flat and its devices are renumbered, so the op-amp and OTA shares that `biquad_noise` used to print cannot be grouped any more. The bench now prints the noise below and above 1 kHz instead.
+
+THD at 85 C with 1.08 V (the fast_low crossing)
+-----------------------------------------------
+`make crossings` found THD at 1.12% with ff devices at 85 C and 1.08 V, and `make thd-offsets` put 168 of 200 mismatch samples there above 1% (the worst 2.0%). At the slow corner all 200 samples stay between 0.69 and 0.87%. The lp node swings 175 mV into the next-stage OTA at this corner, and int2's output PMOS devices come within tens of millivolts of saturation on the positive peaks while the OTA tail sits at the edge of its own saturation. These were tried, each at the nominal die:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - THD fast_low
+     - THD slow
+     - other cost
+   * - none
+     - 1.12%
+     - 0.73%
+     -
+   * - ota_dual PMOS mirrors 1.5 times wider
+     - 0.78%
+     - not run
+     - excess phase 4.6 deg and dynamic range 54.02 dB at fast
+   * - ota_dual PMOS mirrors twice as wide
+     - 0.72%
+     - 0.63%
+     - excess phase 4.7 deg and dynamic range 53.93 dB at fast, a miss
+   * - int2's output tail at 1.2 times, not 1.43
+     - 0.80%
+     - 0.94%
+     - the slow corner loses its margin over mismatch
+   * - vcm at 0.65 vdd
+     - 3.4%
+     - 1.8%
+     -
+
+None of them keeps the rows of the sign-off corners and mends the crossing, so the design stays as it is and the case is listed in `signoff/pending`. A cascoded or class-AB output for int2, or a next stage that holds lp closer to vcm, is the way to it.

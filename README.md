@@ -83,7 +83,7 @@ Every figure below comes from `signoff run signoff/biquad.toml`, which simulates
 | DAC smallest step (dac_monotonic) | at least 0.5 LSB | 1.000 | 1.000 | 0.997 | met |
 | model against transistors | at most 3% | | | | pending, no model yet |
 
-The excess phase comes from the `integrator_phase` block bench, which opens each integrator on the schematic cells and adds the wiring that the core extracts to (185 fF on each summing node, 350 fF on each op-amp output). The dynamic range is an estimate from `.noise` (ngspice devices are silent in a transient), taken at the code that the bench's own trim search picks. signoff/core.toml adds DRC, LVS, extraction and one row on the core alone (Q at code 7: 0.998, 0.983 and 1.054 at tt, slow and fast) with its area (56,176 um2). What stays open is listed, with its reason, in `signoff/pending`. The datasheet (doc/datasheet.rst) has the details.
+The excess phase comes from the `integrator_phase` block bench, which opens each integrator on the schematic cells and adds the wiring that the core extracts to (185 fF on each summing node, 350 fF on each op-amp output). The dynamic range is an estimate from `.noise` (ngspice devices are silent in a transient), taken at the code that the bench's own trim search picks. signoff/core.toml adds DRC, LVS, extraction and one row on the core alone (Q at code 7: 0.998, 0.983 and 1.054 at tt, slow and fast) with its area (56,176 um2). What stays open is listed, with its reason, in `signoff/pending`: the model, and two rows that miss at the fast_low crossing (ff, 85 C, 1.08 V), THD at 1.12% and the excess phase at 5.6 degrees. The datasheet (doc/datasheet.rst) has the details.
 
 ## Using it
 
