@@ -137,7 +137,7 @@ The first cut was reviewed with its own runs and with runs that held vcm ideal o
      - About 17 degrees of excess phase per integrator from the 3.4 pF OTA gates on the summing nodes and op-amp outputs; Q set by parasitics.
      - serious
      - OTA pairs 4/40 um (160 um2), op-amp second stage at 2.5 uA with a 21 kohm nulling resistor, gmb tail 1.8 times gma's. The cost in noise is the table in doc/failures.rst.
-     - Project row `excess_phase`, at most 5 degrees: 3.9, 4.2 and 4.4 degrees (`integrator_phase`, schematic cells with the core's extracted wiring). bp's centre is printed beside f0 with the stretch row `bp_centre`, still missed at tt (5.5%) and fast (9.1%).
+     - Project row `excess_phase`, at most 5 degrees: 3.9, 4.2 and 4.4 degrees (`integrator_phase`, schematic cells with the core's extracted wiring). bp's centre is printed beside f0 with the stretch row `bp_centre`, still missed at tt (5.5%) and fast (9.1%). At the fast_low crossing (ff, 85 C, 1.08 V) the excess phase reads 5.6 degrees, open in signoff/pending.
    * - FC-3
      - The code range ended exactly at the slow and fast corners, so dies that mismatch moved further fell outside 48 to 52 kHz.
      - serious
