@@ -95,7 +95,7 @@ The project needs `signoff`, the project's sign-off command, on PATH, with ngspi
 | `make` | runs the AC and supply benches at the typical corner on the extracted core |
 | `make test` | what CI runs: the GDS, the unit tests of the measurement scripts, the own LU.b and wide-metal spacing check of the GDS (layout/check_rules.py), `signoff run` on every configuration in `signoff/`, then the pending list |
 
-`bash .ci/run` installs what the tests use (make, patch, pytest and the klayout Python module) and then calls `make test`; it prints its own run time, about 13 minutes on an 8-core machine. Three longer runs stay outside CI and keep their generated records in `crossings/`: `make crossings` (the shortest benches at four corners that cross the specification's ranges), `make mismatch` (200 samples of biquad_ac at tt, slow and fast) and `make thd-offsets` (THD over 200 samples at slow and at fast with 1.08 V).
+`bash .ci/run` installs what the tests use (make, patch, pytest and the klayout Python module) and then calls `make test`; it prints its own run time, 605 s on an 8-core machine. Three longer runs stay outside CI and keep their generated records in `crossings/`: `make crossings` (the shortest benches at four corners that cross the specification's ranges), `make mismatch` (200 samples of biquad_ac at tt, slow and fast) and `make thd-offsets` (THD over 200 samples at slow and at fast with 1.08 V).
 
 ## Layout of the repository
 
