@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -85,12 +84,7 @@ def main():
         return 2
     try:
         _, code = trim.search(folder, header, netlist, vdd)
-        (folder / "noise.sp").write_text(deck(header, netlist, vdd, code))
-        run = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-        (folder / "noise.log").write_text(run.stdout + run.stderr)
-        broken = [line for line in run.stdout.splitlines() if trim.BROKEN.match(line)]
-        if run.returncode or broken:
-            raise ValueError(f"ngspice: {broken[0].strip() if broken else f'exit {run.returncode}'}")
+        trim.simulate(folder, "noise", deck(header, netlist, vdd, code), timeout=600)
         whole = total(folder / "noise_all.txt")
         low, high = bands(spectrum(folder / "spectrum.txt"))
         if abs(math.hypot(low, high) / whole - 1) > AGREEMENT:

@@ -67,14 +67,20 @@ def nearest(found, target=TARGET_HZ):
     return min(sorted(found), key=lambda code: abs(found[code][0] - target))
 
 
+def simulate(folder, name, text, timeout=900):
+    """Writes NAME.sp in folder, runs ngspice on it and keeps NAME.log; any exit code or error line fails."""
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    broken = [line.strip() for line in run.stdout.splitlines() if BROKEN.match(line)]
+    if run.returncode or broken:
+        raise ValueError(f"ngspice: {broken[0] if broken else f'exit {run.returncode}'}")
+    return run.stdout
+
+
 def search(folder, header, netlist, vdd):
     """Runs the code sweep in folder; returns every code's (f0, q) and the code nearest the target."""
-    (folder / "trim.sp").write_text(deck(header, netlist, vdd))
-    run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
-    (folder / "trim.log").write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise ValueError(f"ngspice exited with {run.returncode}")
-    found = points(run.stdout)
+    found = points(simulate(folder, "trim", deck(header, netlist, vdd)))
     if NOMINAL not in found:
         raise ValueError(f"the nominal code {NOMINAL} gave no f0")
     return found, nearest(found)
