@@ -76,3 +76,41 @@ thd-offsets: gds
 	  --corners slow,fast_low --samples $(THD_SAMPLES) --spread thd_pct --check thd_mismatch \
 	  --command "make thd-offsets: $(THD_RUN)" --out crossings/thd_offsets.txt || exit 1; \
 	exit $$status
+
+# tau_b sweep: the same load on both op-amp outputs against the thesis' error terms and the model, outside CI,
+# extracted core; the record is committed as crossings/taub.txt, and doc/taub_plot.py draws doc/taub.png from it
+TAUB_CORNERS ?= tt,slow,fast
+TAUB_RUN = signoff sim sweeps/taub.toml taub --corner $(TAUB_CORNERS) --samples 0
+
+.PHONY: taub
+taub: gds
+	@mkdir -p build
+	$(SIGNOFF) sim sweeps/taub.toml taub --corner $(TAUB_CORNERS) --samples 0 -j 2 --out build/taub > build/taub.log 2>&1 \
+	  || { tail -20 build/taub.log; exit 1; }
+	$(PYTHON) benches/taub_sweep.py record --run build/taub --corners $(TAUB_CORNERS) \
+	  --command "make taub: $(TAUB_RUN)" --out crossings/taub.txt
+
+# sweeps on the model outside CI: f0 and q at all 16 codes, THD against amplitude and frequency with transistor
+# points beside it, and the f0 error budget over mismatch samples; records in crossings/model_*.txt
+MODEL_CORNERS ?= tt,slow,fast
+BUDGET_SAMPLES ?= 30
+MODEL_SIM = $(SIGNOFF) sim sweeps/model.toml
+
+.PHONY: model-sweeps model-budget
+model-sweeps: gds
+	@mkdir -p build
+	@for bench in model_tuning model_thd; do \
+	  $(MODEL_SIM) $$bench --corner $(MODEL_CORNERS) --samples 0 -j 3 --out build/$$bench > build/$$bench.log 2>&1 \
+	    || { tail -20 build/$$bench.log; exit 1; }; \
+	  $(PYTHON) benches/model_sweeps.py record --run build/$$bench --bench $$bench --corners $(MODEL_CORNERS) \
+	    --command "make model-sweeps: signoff sim sweeps/model.toml $$bench --corner $(MODEL_CORNERS) --samples 0" \
+	    --out crossings/$$bench.txt || exit 1; \
+	done
+
+model-budget: gds
+	@mkdir -p build
+	$(MODEL_SIM) model_budget --corner tt --samples $(BUDGET_SAMPLES) -j 3 --out build/model_budget > build/model_budget.log 2>&1 \
+	  || { tail -20 build/model_budget.log; exit 1; }
+	$(PYTHON) benches/model_sweeps.py budget-record --run build/model_budget --corner tt --samples $(BUDGET_SAMPLES) \
+	  --command "make model-budget: signoff sim sweeps/model.toml model_budget --corner tt --samples $(BUDGET_SAMPLES)" \
+	  --out crossings/model_budget.txt

@@ -32,6 +32,8 @@ cw_xota_tail xota.tail 0 3f
 .control
 ac dec 40 10 10G
 let tv = -v(pa)/v(pb)
+* the op-amp's own gain, output over its differential input, for tau_b; vcm moves a little with the output here
+let inverse = (v(vcm) - v(pb))/v(pa)
 alter vi acmag=0
 alter ii acmag=1
 ac dec 40 10 10G
@@ -39,9 +41,16 @@ let tv = ac1.tv
 let ti = -i(vi)/(i(vi) + 1)
 .include benches/lib/loopgain.inc
 meas ac f135 when loop_phase=-135 from=$&crossover
-meas ac phase_f0 find loop_phase at=50e3
+let inverse_re = real(ac1.inverse)
+let inverse_im = imag(ac1.inverse)
+meas ac low_re find inverse_re at=10
+meas ac f0_re find inverse_re at=50e3
+meas ac f0_im find inverse_im at=50e3
+* 1/A = (1/A0 + s/B)(1 + s tau_b) near f0, so the change of its real part from 10 Hz gives tau_b
+let wf0 = 2*pi*50e3
+let b_rad = wf0/f0_im
 let wb_mrad = 2*pi*f135/1e6
-let tau_ns = 1e9*tan((-90 - phase_f0)/57.29578)/(2*pi*50e3)
+let tau_ns = 1e9*(low_re - f0_re)*b_rad/wf0^2
 let gbw_khz = crossover/1e3
 echo "pm_deg = $&pm"
 echo "wb_mrad = $&wb_mrad"

@@ -153,3 +153,18 @@ THD at 85 C with 1.08 V (the fast_low crossing)
      -
 
 None of them keeps the rows of the sign-off corners and mends the crossing, so the design stays as it is and the case is listed in `signoff/pending`. A cascoded or class-AB output for int2, or a next stage that holds lp closer to vcm, is the way to it.
+
+The model
+=========
+
+The model's first f0 ran high, from an ideal vcm_ref
+----------------------------------------------------
+The first model took both integrator OTAs' reference as ideal and read f0 at 51.92 kHz at tt, 1.25% above the extracted core (51.27 kHz), although each integrator on its own agreed with its transistor bench within 0.33% in gain and 0.06 degrees in phase. In one-off runs at tt, the schematic biquad with the same wiring read 51.49 kHz, and 52.08 kHz with vcm and vcm_ref both held by 1 F, so the missing 1.1% was vcm_ref. Each integrator OTA's input pair pushes about 0.48 pF times its input swing into vcm_ref through its tail, and vcm_ref's filter has about 23 pF at 50 kHz, so vcm_ref carries about 2% of the op-amp outputs. The model now carries vcm_ref as a node with both couplings, measured at f0, and reads 51.38 kHz, 0.22% above the extracted core. vcm alone moved f0 by 0.08% and stays ideal in the model.
+
+A negative tau_b
+----------------
+A model op-amp of the form B/(s(1 + s tau_b)) cannot be stepped in time with the fitted tau_b of -70 ns, which is a pole in the right half-plane. The nulling resistor of 21 kohm puts the op-amp's zero (about 110 ns) below its second pole (about 43 ns), so the op-amp leads by 1.3 degrees at f0. The model's op-amp is B(1 + s tau_z)/((s + B/A0)(1 + s tau_p)), fitted over f0/2 to 4 f0, and tau_b = tau_p - tau_z is reported.
+
+Icarus matched every string case to its first item
+--------------------------------------------------
+The parameter loader first used `case` on strings, and Icarus 13 took the first item for every name, so every parameter landed in dt. The loader and the blocks' `set` tasks now compare strings with `if` and `==`, and the testbench fails on any parameter that is missing or not positive after loading.

@@ -81,13 +81,14 @@ Every figure below comes from `signoff run signoff/biquad.toml`, which simulates
 | vcm buffer phase margin (buffer_stability) | at least 45 deg | 73.1 deg | 76.6 deg | 66.9 deg | met |
 | bias follower loop phase margin (bias_loop_stability) | at least 45 deg | 87.3 deg | 88.4 deg | 85.4 deg | met |
 | DAC smallest step (dac_monotonic) | at least 0.5 LSB | 1.000 | 1.000 | 0.997 | met |
-| model against transistors | at most 3% | | | | pending, no model yet |
+| model f0 against the transistors' at code 7 (model_agreement) | at most 3% | 0.22% | 0.24% | 0.22% | met |
+| the model's f0 at code 7 (model_f0) | 45 to 55 kHz at tt | 51.38 kHz | | | met |
 
-The excess phase comes from the `integrator_phase` block bench, which opens each integrator on the schematic cells and adds the wiring that the core extracts to (185 fF on each summing node, 350 fF on each op-amp output). The dynamic range is an estimate from `.noise` (ngspice devices are silent in a transient), taken at the code that the bench's own trim search picks. signoff/core.toml adds DRC, LVS, extraction and one row on the core alone (Q at code 7: 0.998, 0.983 and 1.054 at tt, slow and fast) with its area (56,176 um2). What stays open is listed, with its reason, in `signoff/pending`: the model, and two rows that miss at the fast_low crossing (ff, 85 C, 1.08 V), THD at 1.12% and the excess phase at 5.6 degrees. The datasheet (doc/datasheet.rst) has the details.
+The excess phase comes from the `integrator_phase` block bench, which opens each integrator on the schematic cells and adds the wiring that the core extracts to (185 fF on each summing node, 350 fF on each op-amp output). The dynamic range is an estimate from `.noise` (ngspice devices are silent in a transient), taken at the code that the bench's own trim search picks. signoff/core.toml adds DRC, LVS, extraction and one row on the core alone (Q at code 7: 0.998, 0.983 and 1.054 at tt, slow and fast) with its area (56,176 um2). The model rows compare the real-number model (model/, run in Icarus by the `model` bench) with the extracted core; the model's own blocks are the schematic cells with the extracted wiring of the summing nodes and op-amp outputs. What stays open is listed, with its reason, in `signoff/pending`: two rows that miss at the fast_low crossing (ff, 85 C, 1.08 V), THD at 1.12% and the excess phase at 5.6 degrees, and the two stretch rows. The datasheet (doc/datasheet.rst) has the details, the sweeps on the model, the tau_b comparison and the error budget.
 
 ## Using it
 
-The project needs `signoff`, the project's sign-off command, on PATH, with ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the project's sign-off command, on PATH, with ngspice, KLayout, Icarus Verilog (iverilog and vvp, for the model) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -95,7 +96,7 @@ The project needs `signoff`, the project's sign-off command, on PATH, with ngspi
 | `make` | runs the AC and supply benches at the typical corner on the extracted core |
 | `make test` | what CI runs: the GDS, the unit tests of the measurement scripts, the own LU.b and wide-metal spacing check of the GDS (layout/check_rules.py), `signoff run` on every configuration in `signoff/`, then the pending list |
 
-`bash .ci/run` installs what the tests use (make, patch, pytest and the klayout Python module) and then calls `make test`; it prints its own run time, 605 s on an 8-core machine. Three longer runs stay outside CI and keep their generated records in `crossings/`: `make crossings` (the shortest benches at four corners that cross the specification's ranges), `make mismatch` (200 samples of biquad_ac at tt, slow and fast) and `make thd-offsets` (THD over 200 samples at slow and at fast with 1.08 V).
+`bash .ci/run` installs what the tests use (make, patch, pytest and the klayout Python module) and then calls `make test`; it prints its own run time, 605 s on an 8-core machine. Longer runs stay outside CI and keep their generated records in `crossings/`: `make crossings` (the shortest benches at four corners that cross the specification's ranges), `make mismatch` (200 samples of biquad_ac at tt, slow and fast), `make thd-offsets` (THD over 200 samples at slow and at fast with 1.08 V), `make taub` (tau_b moved by a load on both op-amp outputs, against the thesis' terms and the model), `make model-sweeps` (the model at all 16 codes, and its THD against amplitude and frequency beside transistor points) and `make model-budget` (the f0 error budget over 30 mismatch samples). `python3 doc/plots.py` (matplotlib, not needed by CI) redraws the plots from a finished sign-off run and those records.
 
 ## Layout of the repository
 
@@ -103,7 +104,9 @@ The project needs `signoff`, the project's sign-off command, on PATH, with ngspi
 |---|---|
 | cells/ | one hand-written subcircuit per block |
 | layout/ | the KLayout script that draws the core, its picture, and the own rule check |
-| benches/ | ngspice decks, the trim and noise searches, the loop benches and the post-processing scripts, with the shared measure files in benches/lib/ |
+| benches/ | ngspice decks, the trim and noise searches, the loop benches, the model bench and its sweeps, and the post-processing scripts, with the shared measure files in benches/lib/ |
+| model/ | the real-number SystemVerilog model and its testbench |
+| sweeps/ | the configurations of the runs outside CI on the model and on tau_b |
 | signoff/ | the configurations, the locked limits copied unchanged, and the pending list |
 | tests/ | unit tests of every measurement and of the rule check, and the planted faults in tests/faults/ |
 | crossings/ | the runs outside CI and their generated records |
