@@ -103,12 +103,22 @@ def prologue(title, header, netlist, caps, parts):
 
 
 def blocks_deck(header, netlist, caps):
-    """OTAs, summing nodes and int1 at code 7: complex values at every octave, and each OTA's curve."""
-    lines = prologue("model parameters: OTAs and nodes", header, netlist, caps, ("model_opamps.inc", "model_nodes.inc"))
+    """OTAs, summing nodes, int1 and int2 at code 7: complex values at every octave."""
+    parts = ("model_opamps.inc", "model_otas.inc", "model_nodes.inc")
+    lines = prologue("model parameters: OTAs and nodes", header, netlist, caps, parts)
     lines += [".control", "op", f"ac oct 1 {FREQUENCIES[0]:.6g} {FREQUENCIES[-1]:.6g}"]
     for index, frequency in enumerate(FREQUENCIES):
         for name, expression in QUANTITIES.items():
             lines += echo_complex(f"point {index}", name, f"({expression})[{index}]")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def curves_deck(header, netlist, caps):
+    """Each OTA's output current against its differential input, in a deck of the OTAs alone, so that no op-amp
+    loop of the node circuits has to follow the sweep."""
+    lines = prologue("model parameters: OTA curves", header, netlist, caps, ("model_opamps.inc", "model_otas.inc"))
+    lines.append(".control")
     for source in dict.fromkeys(source for source, _, _ in CURVES.values()):
         currents = [current for swept, current, _ in CURVES.values() if swept == source]
         lines += [f"dc {source} {-SWEEP_V} {SWEEP_V} {SWEEP_STEP}", f"wrdata curve_{source}.txt {' '.join(currents)}"]
@@ -132,7 +142,7 @@ def codes_deck(header, netlist, caps, vdd, codes=CODES):
 
 def slew_deck(header, netlist, caps):
     """Both op-amps as followers: the output's rate between 20% and 80% of a 0.2 V step."""
-    lines = prologue("model parameters: slew rates", header, netlist, caps, ("model_opamps.inc", "model_slew.inc"))
+    lines = prologue("model parameters: slew rates", header, netlist, caps, ("model_slew.inc",))
     lines += [".control", "tran 10n 30u"]
     low, high = 0.2 * SLEW_STEP, 0.8 * SLEW_STEP
     for number in (1, 2):
@@ -273,10 +283,11 @@ def complete(found, keys, what):
 
 
 def measure(folder, header, netlist, vdd, codes_run=CODES):
-    """Every block parameter at this corner, from three ngspice runs in folder; the op-amps at the codes given."""
+    """Every block parameter at this corner, from four ngspice runs in folder; the op-amps at the codes given."""
     caps = wiring(netlist)
     points, _ = read_points(trim.simulate(folder, "model_blocks", blocks_deck(header, netlist, caps)))
     complete(points, [(frequency, name) for frequency in FREQUENCIES for name in QUANTITIES], "blocks run")
+    trim.simulate(folder, "model_curves", curves_deck(header, netlist, caps))
     _, codes = read_points(trim.simulate(folder, "model_codes", codes_deck(header, netlist, caps, vdd, codes_run)))
     complete(codes, [(code, FREQUENCIES[index], name) for code in codes_run for index in (LOW, MID, *NEAR) for name in OPAMPS],
              "codes run")

@@ -72,7 +72,7 @@ def simulate(folder, name, text, timeout=900):
     (folder / f"{name}.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    broken = [line.strip() for line in run.stdout.splitlines() if BROKEN.match(line)]
+    broken = [line.strip() for line in (run.stdout + run.stderr).splitlines() if BROKEN.match(line)]
     if run.returncode or broken:
         raise ValueError(f"ngspice: {broken[0] if broken else f'exit {run.returncode}'}")
     return run.stdout

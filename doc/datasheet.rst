@@ -303,7 +303,7 @@ The model (model/biquad_model.sv, run by model/biquad_tb.sv in Icarus) is steppe
      - the same, fed by both integrator OTAs through i = g v_d + c dv_d/dt
      - vcm_ref's admittance at f0 with both OTA inputs on it, and the current that each OTA pushes out of its inverting input
 
-tau_b of an op-amp is tau_p - tau_z. The nulling resistor puts the zero (110 ns) below the second pole (43 ns), so tau_b is -71 ns at tt: the op-amp leads by 1.3 degrees at f0 and offsets part of the lag of the OTAs (95 to 107 ns) and of the summing nodes (1.2 pF on hp, 1.9 pF on bp). The model's f0 follows the benches' definition: the 10 Hz phase comes from the group delay at DC, read from a slow ramp, and f0 is found where the phase of a 1 nA sine has turned 90 degrees from it.
+tau_b of an op-amp is tau_p - tau_z. The nulling resistor puts the zero (tau_z = 114 ns, 8.8 Mrad/s) below the second pole (tau_p = 43 ns, 23 Mrad/s), so tau_b is -71 ns at tt: the op-amp leads by 1.3 degrees at f0 and offsets part of the lag of the OTAs (95 to 107 ns) and of the summing nodes (1.2 pF on hp, 1.9 pF on bp). The model's f0 follows the benches' definition: the 10 Hz phase comes from the group delay at DC, read from a slow ramp, and f0 is found where the phase of a 1 nA sine has turned 90 degrees from it.
 
 .. list-table::
    :header-rows: 1
@@ -339,14 +339,14 @@ tau_b of an op-amp is tau_p - tau_z. The nulling resistor puts the zero (110 ns)
 
 The model's blocks are the schematic cells with the wiring that the extracted core puts on hp, bp and both op-amp outputs (read from the extracted netlist of the same run), while the transistor f0 comes from the extracted core. In one-off runs at tt outside the project's benches, the schematic biquad with the same wiring read 51.49 kHz, so the extraction's other parasitics lower f0 by 0.4%, and the model sits 0.2% below that schematic, about what its integrator gains give. The model picks the same trimmed code as the transistors' trim search at every corner.
 
-The planted fault tests/faults/dac_base_short.patch draws tail1's base in the DAC with 5 units instead of 15, which the model sees through its op-amp block run, and the project row model_f0 fails on it.
+The planted fault tests/faults/dac_base_short.patch draws tail1's base in the DAC with 5 units instead of 15, which the model sees through its op-amp block run, and the project row model_f0 fails on it. In a one-off `signoff sim` of the model bench at tt with the patch applied, the model read 38.13 kHz and the transistors 38.07 kHz.
 
 Sweeps on the model
 -------------------
 
 `make model-sweeps` runs the model at every code and corner and sweeps its THD, with transistor points beside it. The records are crossings/model_tuning.txt and crossings/model_thd.txt, from `signoff sim sweeps/model.toml` on the same netlists as the sign-off run.
 
-The model's f0 at the 16 codes lands within 0.2% of the transistor trim curve at every code and corner (35.6 to 69.0 kHz at tt, 26.7 to 51.9 kHz at slow, 47.9 to 92.2 kHz at fast). Q rises with the code, from 0.965 to 1.020 at tt and from 0.999 to 1.099 at fast.
+The model's f0 at the 16 codes lies 0.07 to 0.27% above the transistors' trim curve of the sign-off run at every code and corner (35.6 to 69.0 kHz at tt, 26.7 to 51.9 kHz at slow, 47.9 to 92.2 kHz at fast). Q rises with the code, from 0.965 to 1.020 at tt and from 0.999 to 1.099 at fast.
 
 .. image:: trim_curve.png
 
@@ -384,7 +384,7 @@ The model's f0 at the 16 codes lands within 0.2% of the transistor trim curve at
 
 .. image:: thd_sweep.png
 
-The model holds the transistors' THD within about 20% up to 2 uA at 5 kHz, and matches biquad_thd at 1 uA within 0.03 points at every corner. Above 10 kHz it misses by up to a factor of two either way. Its op-amp takes the first stage as a weak-inversion pair (tanh with the follower's slew rate), which overstates the compression at 20 kHz, where the op-amp inputs swing about 60 mV: without the slew limit the tt point reads 1.5% against the transistors' 2.2%. At slow with 2.5 uA the model reads 66.5%, above its own 3 uA figure, where the OTAs run far out of their tables, and that point means nothing. The THD row is judged at 5 kHz and 1 uA only.
+The model holds the transistors' THD within about 25% up to 2 uA at 5 kHz, and matches biquad_thd at 1 uA within 0.04 points at every corner. Above 10 kHz it misses by up to a factor of two either way. Its op-amp takes the first stage as a weak-inversion pair (tanh with the follower's slew rate), which overstates the compression at 20 kHz, where the op-amp inputs swing about 60 mV: in a one-off model run with the slew limit taken out, the tt point read 1.5% against the transistors' 2.2%. At slow with 2.5 uA the model reads 66.5%, above its own 3 uA figure; the cause has not been traced, and the point stands in the record as it came out. The THD row is judged at 5 kHz and 1 uA only.
 
 Error budget
 ------------

@@ -23,7 +23,7 @@ Findings on the plan
    * - DR-2
      - vcm is differential at each `ota_dual`, whose other input is an op-amp output. A plain 300 kohm divider puts 1.4 nA of noise on lp.
      - serious
-     - vcm filtered in `bias` and driven by `vcm_buffer`. The integrator OTAs take the filtered node itself (`vcm_ref`), which no OTA tail reaches (FC-1). The filter resistor is 2.4 Mohm, so the OTA gate leakage drops under 5 mV across it.
+     - vcm filtered in `bias` and driven by `vcm_buffer`. The integrator OTAs take the filtered node itself (`vcm_ref`), which none of the other OTAs' tails reach (FC-1); their own input pairs put about 2% of the op-amp outputs on it at f0 (the model's vcm_ref node). The filter resistor is 2.4 Mohm, so the OTA gate leakage drops under 5 mV across it.
      - dynamic_range row; `bias_startup` prints vcm_settle_us; `buffer_loop` shows the buffer's margin.
    * - DR-3
      - A resistor-connected OTA crosses over at gm/C_node, so the lightest node (the next-stage load on lp) is the least stable, not the heaviest.

@@ -49,7 +49,7 @@ THD above 1% with mismatch
 
 Stopband feed-through by way of vcm
 -----------------------------------
-With the larger OTA pairs the lp response stopped falling near -25 dB at 300 kHz and rose to -20 dB at 1 MHz. Above f0 the whole input current flows in gmr, whose tail then swings by tens of millivolts and couples into vcm through the gate of its vcm-side device. The vcm buffer's output impedance rises above a few hundred kHz, and int2's output OTA turned the vcm ripple into lp current. The two integrator OTAs now take their reference from `vcm_ref`, the filtered divider ahead of the buffer, which no OTA tail reaches. The attenuation at 1 MHz went from 20.4 to 43.2 dB at tt on the schematic with no other change, and the rest of the repairs leave 40 dB or more from ten times f0 up to 10 MHz.
+With the larger OTA pairs the lp response stopped falling near -25 dB at 300 kHz and rose to -20 dB at 1 MHz. Above f0 the whole input current flows in gmr, whose tail then swings by tens of millivolts and couples into vcm through the gate of its vcm-side device. The vcm buffer's output impedance rises above a few hundred kHz, and int2's output OTA turned the vcm ripple into lp current. The two integrator OTAs now take their reference from `vcm_ref`, the filtered divider ahead of the buffer, which none of the other OTAs' tails reach. The attenuation at 1 MHz went from 20.4 to 43.2 dB at tt on the schematic with no other change, and the rest of the repairs leave 40 dB or more from ten times f0 up to 10 MHz.
 
 Repairs of the first cut and the drawn core
 ===========================================
@@ -168,3 +168,7 @@ A model op-amp of the form B/(s(1 + s tau_b)) cannot be stepped in time with the
 Icarus matched every string case to its first item
 --------------------------------------------------
 The parameter loader first used `case` on strings, and Icarus 13 took the first item for every name, so every parameter landed in dt. The loader and the blocks' `set` tasks now compare strings with `if` and `==`, and the testbench fails on any parameter that is missing or not positive after loading.
+
+The OTA curve sweeps stopped in three mismatch samples
+------------------------------------------------------
+The model's first parameter deck swept each OTA's input from -0.6 to 0.6 V in the same netlist as the summing-node and integrator circuits. In 3 of 30 mismatch samples at tt (make model-budget) the first point of a sweep did not converge, at an op-amp of the integrator circuit that the sweep does not touch, and ngspice wrote the abort to stderr only. The sweeps now run in a deck of the OTAs alone, and the shared ngspice runner fails on an error line in stderr as well as in stdout.

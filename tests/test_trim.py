@@ -72,3 +72,16 @@ def test_the_search_deck_takes_the_core_from_the_netlist():
     assert "HEADER" in included and "NETLIST" in included
     assert not [path for path in included if Path(path).stem in DRAWN]
     assert text.count("alter vtrim3 dc=1.2") == 8
+
+
+def test_an_error_on_stderr_fails_the_run(monkeypatch, tmp_path):
+    class Run:
+        returncode = 0
+        stdout = "f0 = 51000\n"
+        stderr = "doAnalyses: DC:  Timestep too small\ndc simulation(s) aborted\n"
+
+    monkeypatch.setattr(trim.subprocess, "run", lambda *args, **kwargs: Run())
+    with pytest.raises(ValueError):
+        trim.simulate(tmp_path, "deck", "* deck\n.end\n")
+    Run.stderr = "Note: Starting dynamic gmin stepping\n"
+    assert trim.simulate(tmp_path, "deck", "* deck\n.end\n") == "f0 = 51000\n"

@@ -1,22 +1,17 @@
 * model parameters: both op-amps as followers with their OTA loads, a 0.2 V step on the input for the slew rate,
 * and vcm_ref's own admittance with the inverting inputs of both integrator OTAs on it
+* The followers take the bias outputs first, without model_opamps.inc: its 1 GH and 1 F loops stall a transient.
 
 vsl1 sin1 vc dc 0 pwl(0 0 2u 0 2.01u 0.2)
-xsl1 vdd 0 sin1 sout1 sout1 bsl1 tsl1 opamp
-fbsl1 0 bsl1 vs_op1 1
-ftsl1 tsl1 0 vs_tail1 1
-xslo1 vdd 0 sout1 vr sl1a sl1b bslo1 ota_dual
-fbslo1 0 bslo1 vs_ota1 1
+xsl1 vdd 0 sin1 sout1 sout1 b_op1 t_op1 opamp
+xslo1 vdd 0 sout1 vr sl1a sl1b b_ota1 ota_dual
 xslk1a sl1a vdd vc sink
 xslk1b sl1b vdd vc sink
 cwsl1 sout1 0 {cw_vo1}
 
 vsl2 sin2 vc dc 0 pwl(0 0 2u 0 2.01u 0.2)
-xsl2 vdd 0 sin2 sout2 sout2 bsl2 tsl2 opamp
-fbsl2 0 bsl2 vs_op2 1
-ftsl2 tsl2 0 vs_tail2 1
-xslo2 vdd 0 sout2 vr sl2a sl2b bslo2 ota_dual
-fbslo2 0 bslo2 vs_ota2 1
+xsl2 vdd 0 sin2 sout2 sout2 b_op2 t_op2 opamp
+xslo2 vdd 0 sout2 vr sl2a sl2b b_ota2 ota_dual
 xslk2a sl2a vdd vc sink
 xslk2b sl2b vdd vc sink
 cwsl2 sout2 0 {cw_vo2}

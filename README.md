@@ -20,7 +20,7 @@ The topology is the active-only current-mode biquad of *Integrable Active Circui
 
 With A_G1 = gm_o1/gmr and A_G2 = gm_o2/gma, w0 = sqrt(A_G1 A_G2 B1 B2) and Q = (gma/gmb) sqrt(A_G2 B2 / (A_G1 B1)). Every OTA is the same design, with a long, narrow 4/40 um input pair in strong inversion (gm near 10 uS at a 3 uA tail), so the summing nodes carry little gate capacitance and each integrator keeps its excess phase under 5 degrees. int2's output OTA runs at 1.43 times the common tail so that it carries the 1 uA peak to lp at the slow corner, and gmb at 1.8 times to centre Q. The lp output inverts (lp = -iin at DC).
 
-The summing nodes hp and bp and every op-amp output sit near vcm = 0.6 vdd. A two-stage buffer holds vcm at a low impedance for the resistor-connected OTAs and the op-amps, whose input pairs couple signal into it. The two integrator OTAs compare the op-amp output with `vcm_ref`, the filtered divider ahead of the buffer, which no OTA tail reaches. That keeps the stopband below -40 dB from ten times f0 to 10 MHz.
+The summing nodes hp and bp and every op-amp output sit near vcm = 0.6 vdd. A two-stage buffer holds vcm at a low impedance for the resistor-connected OTAs and the op-amps, whose input pairs couple signal into it. The two integrator OTAs compare the op-amp output with `vcm_ref`, the filtered divider ahead of the buffer, which none of the other OTAs' tails reach. That keeps the stopband below -40 dB from ten times f0 to 10 MHz. The integrator OTAs' own input pairs still put about 2% of the op-amp outputs on vcm_ref at f0, which lowers f0 by about 1%; the model carries it.
 
 | Cell | File | What it is |
 |---|---|---|
