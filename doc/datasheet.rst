@@ -421,9 +421,37 @@ The model splits its f0 at code 7 into four factors, whose product is the small-
 
 A_G is 10% above 1 because int2's output OTA runs at 1.43 times the common tail, for its headroom at slow, and the rest takes 6% back. Both move by less than 1% over the corners, so the corner spread of f0, from 38.6 to 68.9 kHz, is almost all B: the first-stage tail current over Cc, which the beta multiplier's rppd resistor and the MIM capacitance set. tau_b raises f0 by 1%, because the op-amps lead.
 
-BUDGET_MISMATCH
+.. list-table:: f0 error factors over 30 mismatch samples at tt and code 7 (make model-budget, crossings/model_budget.txt), percent
+   :header-rows: 1
 
-The DAC spans B over 2.0 to 1 (codes 0 to 15). It covers the untrimmed spread of 38.6 to 68.9 kHz at the corners with codes 14 at slow and 1 at fast, so a die can be 8% slower than the slow corner or 9% faster than the fast corner before the range runs out. Mismatch moves f0 at code 7 by 0.87 kHz sigma at tt (crossings/mismatch.txt, 200 samples), about 2% at 3 sigma, well inside that margin, and the 30-sample trim rows at slow and fast all land between 48.8 and 51.4 kHz.
+   * - Factor
+     - mean
+     - sigma
+     - range
+   * - B
+     - -1.28
+     - 0.98
+     - -3.26 to +0.24
+   * - A_G
+     - +9.52
+     - 1.55
+     - +5.86 to +11.94
+   * - tau_b
+     - +1.10
+     - 0.16
+     - +0.81 to +1.42
+   * - rest
+     - -5.69
+     - 1.05
+     - -7.98 to -3.64
+   * - small-signal model f0
+     - 51.54 kHz
+     - 0.84 kHz
+     - 49.91 to 52.91 kHz
+
+Over the mismatch samples the A_G ratio is the largest random term (1.55% sigma, 4.7% at 3 sigma against the plan's 3%), then the rest (1.05%, mostly through Q, which moves where the 90-degree point falls) and B (0.98%, the op-amp pairs and the DAC's tail sinks). A_G and the rest partly cancel (correlation -0.43). The model's sigma of 0.84 kHz agrees with the transistors' 0.87 kHz over 200 samples (crossings/mismatch.txt). Each model sample draws its own mismatch in its block replicas, so the samples spread the terms as the blocks spread, not as one die of the biquad would.
+
+The DAC spans B over 2.0 to 1 (codes 0 to 15). It covers the untrimmed spread of 38.6 to 68.9 kHz at the corners with codes 14 at slow and 1 at fast, so a die can be 8% slower than the slow corner or 9% faster than the fast corner before the range runs out. Mismatch moves f0 at code 7 by 0.87 kHz sigma at tt (crossings/mismatch.txt, 200 samples), 1.7% sigma or 5% at 3 sigma, inside that margin, and the 30-sample trim rows at slow and fast all land between 48.8 and 51.4 kHz.
 
 tau_b against its closed-form terms
 -----------------------------------
