@@ -94,6 +94,7 @@ def spice_number(text):
 def echo_complex(prefix, name, expression):
     return [f"let z = {expression}", "let zr = real(z)", "let zi = imag(z)", f'echo "{prefix} {name} $&zr $&zi"']
 
+
 def prologue(title, header, netlist, caps, parts):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / 'cells' / name}.spice" for name in ("opamp", "ota", "ota_dual")]
@@ -172,16 +173,23 @@ def read_points(log):
         line = line.strip()
         match = POINT.match(line)
         if match:
-            points[(FREQUENCIES[int(match[1])], match[2])] = complex(float(match[3]), float(match[4]))
+            points[(FREQUENCIES[int(match[1])], match[2])] = finite_complex(match[3], match[4], line)
             continue
         match = CODE_POINT.match(line)
         if match:
-            codes[(int(match[1]), FREQUENCIES[int(match[2])], match[3])] = complex(float(match[4]), float(match[5]))
+            codes[(int(match[1]), FREQUENCIES[int(match[2])], match[3])] = finite_complex(match[4], match[5], line)
     return points, codes
 
 
+def finite_complex(real, imaginary, line):
+    value = complex(float(real), float(imaginary))
+    if not cmath.isfinite(value):
+        raise ValueError(f"not a finite value: {line}")
+    return value
+
+
 def figures(log):
-    """name = value lines; a value that is not a number fails."""
+    """name = value lines; a value that is not a finite number fails."""
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line.strip())
@@ -189,6 +197,8 @@ def figures(log):
             try:
                 found[match[1]] = float(match[2])
             except ValueError:
+                raise ValueError(f"{match[1]} is {match[2]!r}")
+            if not math.isfinite(found[match[1]]):
                 raise ValueError(f"{match[1]} is {match[2]!r}")
     return found
 
@@ -214,6 +224,16 @@ def fit_opamp(gain):
     if not (tau_p > 0 and tau_z >= 0):
         raise ValueError(f"op-amp fit: tau_z {tau_z:.4g} s, tau_p {tau_p:.4g} s")
     return {"b": b, "a0": a0, "tau_z": tau_z, "tau_p": tau_p}
+
+
+def fit_opamps(codes, code):
+    """Both op-amps fitted at one code from the codes run's points; a missing point fails."""
+    fits = {}
+    for name in OPAMPS:
+        keys = [(code, FREQUENCIES[index], name) for index in (LOW, MID, *NEAR)]
+        complete(codes, keys, f"op-amp run at code {code}")
+        fits[name] = fit_opamp({key[1]: codes[key] for key in keys})
+    return fits
 
 
 def least_squares(rows, rhs):
@@ -289,8 +309,6 @@ def measure(folder, header, netlist, vdd, codes_run=CODES):
     complete(points, [(frequency, name) for frequency in FREQUENCIES for name in QUANTITIES], "blocks run")
     trim.simulate(folder, "model_curves", curves_deck(header, netlist, caps))
     _, codes = read_points(trim.simulate(folder, "model_codes", codes_deck(header, netlist, caps, vdd, codes_run)))
-    complete(codes, [(code, FREQUENCIES[index], name) for code in codes_run for index in (LOW, MID, *NEAR) for name in OPAMPS],
-             "codes run")
     slews = figures(trim.simulate(folder, "model_slew", slew_deck(header, netlist, caps)))
     complete(slews, ["op1_slew", "op2_slew", "y_ref_re", "y_ref_im"], "slew and vcm_ref run")
 
@@ -306,10 +324,7 @@ def measure(folder, header, netlist, vdd, codes_run=CODES):
     for number in (1, 2):
         parameters[f"x{number}"] = fit_node(points[(F0_HZ, f"x_int{number}")])
     for code in codes_run:
-        parameters["codes"][code] = {}
-        for name in OPAMPS:
-            gain = {FREQUENCIES[index]: codes[(code, FREQUENCIES[index], name)] for index in (LOW, MID, *NEAR)}
-            parameters["codes"][code][name] = fit_opamp(gain)
+        parameters["codes"][code] = fit_opamps(codes, code)
     # slew is run at code 7 alone; it follows the tail current, as B does, from code to code
     for name in OPAMPS:
         nominal = parameters["codes"][NOMINAL][name]["b"]
@@ -327,9 +342,7 @@ def loaded_opamps(folder, header, netlist, vdd, load, code=NOMINAL):
         caps[net] += load
     text = codes_deck(header, netlist, caps, vdd, codes=(code,))
     _, codes = read_points(trim.simulate(folder, f"model_load{load * 1e12:g}pf", text))
-    complete(codes, [(code, FREQUENCIES[index], name) for index in (LOW, MID, *NEAR) for name in OPAMPS], "loaded op-amp run")
-    return {name: fit_opamp({FREQUENCIES[index]: codes[(code, FREQUENCIES[index], name)] for index in (LOW, MID, *NEAR)})
-            for name in OPAMPS}
+    return fit_opamps(codes, code)
 
 
 def with_opamps(parameters, opamps, code=NOMINAL):
@@ -473,6 +486,12 @@ def budget(parameters, code=NOMINAL, target=trim.TARGET_HZ):
             "f0": f0}
 
 
+def budget_figures(terms):
+    """The budget as printed figures: the small-signal f0 and each factor in percent."""
+    lines = [f"f0_linear_khz = {terms['f0'] / 1e3:.4f}"]
+    return lines + [f"budget_{name}_pct = {100 * value:.3f}" for name, value in terms.items() if name != "f0"]
+
+
 def integrator_errors(model, transistor):
     """Worst gain error (%) and phase error (deg) of the model's int1 against the transistors' at f0/2, f0 and 2 f0."""
     gain_error, phase_error = 0.0, 0.0
@@ -521,7 +540,7 @@ def main():
             parameter_file(parameters, code, folder / f"params_code{code}.txt")
             trimmed = run_model(folder, program, folder / f"params_code{code}.txt", "f0")
         complete(trimmed, ["f0_khz", "q"], "model f0 run at the trimmed code")
-        linear = linear_f0_q(parameters)
+        terms = budget(parameters)
         centre = bp_centre(parameters)
         bare = {**parameters, "hp": {**parameters["hp"], "c": 0.0}, "bp": {**parameters["bp"], "c": 0.0}}
         bare_offset = bp_centre(bare) / linear_f0_q(bare)[0] - 1
@@ -545,12 +564,9 @@ def main():
         fitted = parameters["codes"][NOMINAL][name]
         print(f"{name}_b_krad = {fitted['b'] / 1e3:.3f}")
         print(f"{name}_tau_b_ns = {1e9 * (fitted['tau_p'] - fitted['tau_z']):.2f}")
-    print(f"f0_linear_khz = {linear[0] / 1e3:.4f}")
-    print(f"bp_offset_pct = {100 * (centre / linear[0] - 1):.2f}")
+    print(f"bp_offset_pct = {100 * (centre / terms['f0'] - 1):.2f}")
     print(f"bp_offset_without_node_c_pct = {100 * bare_offset:.2f}")
-    for name, value in budget(parameters).items():
-        if name != "f0":
-            print(f"budget_{name}_pct = {100 * value:.3f}")
+    print("\n".join(budget_figures(terms)))
     print(f"a_g1 = {parameters['otas']['int1a']['g'] / parameters['otas']['gmr']['g']:.4f}")
     print(f"a_g2 = {parameters['otas']['int2a']['g'] / parameters['otas']['gma']['g']:.4f}")
     print(f"gmb_over_gma = {parameters['otas']['gmb']['g'] / parameters['otas']['gma']['g']:.4f}")

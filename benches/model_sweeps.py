@@ -2,7 +2,6 @@
 f0 error budget of each mismatch sample."""
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,6 @@ AMPLITUDES_UA = (0.1, 0.3, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
 FREQUENCIES_KHZ = (1, 2, 5, 10, 15, 20)
 # transistor points beside the model's, as (kHz, uA peak); the first is biquad_thd's
 TRANSISTOR_POINTS = ((5, 1.0), (5, 0.5), (5, 2.0), (5, 3.0), (2, 1.0), (20, 1.0))
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def label(value):
@@ -65,20 +63,11 @@ def thd(folder, header, netlist, vdd):
 
 def budget(folder, header, netlist, vdd):
     parameters = model.measure(folder, header, netlist, vdd, codes_run=(model.NOMINAL,))
-    for name, value in model.budget(parameters).items():
-        if name == "f0":
-            print(f"f0_linear_khz = {value / 1e3:.4f}")
-        else:
-            print(f"budget_{name}_pct = {100 * value:.3f}")
+    print("\n".join(model.budget_figures(model.budget(parameters))))
 
 
 def read_log(path):
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    return found
+    return model.figures(Path(path).read_text())
 
 
 def record(run, bench, corners, command):

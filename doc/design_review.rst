@@ -34,7 +34,7 @@ Findings on the plan
      - With the second pole at 10 Mrad/s plus the summing-node pole, Q rises by about 7%, past the 12% budget. The printed error terms of the thesis give 1/w0 and 1/Q, with the opposite sign.
      - serious
      - One effective delay per integrator of at most 60 ns, Q centred by the gmb:gma tail ratio, f0 and q defined as the benches measure them.
-     - q and q_mismatch rows, and the excess_phase row (FC-2). Each integrator's excess phase, summing node included, is at most 4.4 degrees. The op-amp's own tau_b is -75 ns at tt (`opamp_loop`, from the op-amp's own gain; the model bench's fit gives -71 ns), a lead, because its nulling zero sits below its second pole. An earlier reading of the follower's loop phase gave -13 ns, since vcm moves with the output there. The comparison with the thesis' error terms and with the model is in the datasheet (make taub).
+     - q and q_mismatch rows, and the excess_phase row (FC-2). Each integrator's excess phase, summing node included, is at most 4.4 degrees. The op-amp's own tau_b is -75 ns at tt (`opamp_loop`, schematic, sign-off run, from the op-amp's own gain; the model bench's fit in the same run gives -71 ns), a lead, because its nulling zero sits below its second pole. An earlier reading of the follower's loop phase gave -13 ns, since vcm moves with the output there. The comparison with the thesis' error terms and with the model is in the datasheet (make taub).
    * - DR-5
      - Thirty samples must all pass, so the random part of Q needs 3.2 sigma inside its share, not 3.
      - moderate
@@ -74,7 +74,7 @@ Findings on the plan
      - A linear model gets the amplitude sweep wrong.
      - moderate
      - The model takes each OTA's large-signal curve.
-     - model_agreement row (0.22, 0.24 and 0.22% at tt, slow and fast), and THD against amplitude and frequency on the model beside transistor points (make model-sweeps): 0.26% against 0.24% at 5 kHz and 1 uA at tt.
+     - model_agreement row (model against the extracted core, sign-off run: 0.22, 0.24 and 0.22% at tt, slow and fast), and THD against amplitude and frequency on the model beside transistor points (make model-sweeps): 0.26% against 0.24% at 5 kHz and 1 uA at tt.
    * - DR-13
      - The 30 uA stretch is out of reach with class-A OTAs that deliver 1 uA peak at slow.
      - moderate

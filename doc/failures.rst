@@ -171,4 +171,4 @@ The parameter loader first used `case` on strings, and Icarus 13 took the first 
 
 The OTA curve sweeps stopped in three mismatch samples
 ------------------------------------------------------
-The model's first parameter deck swept each OTA's input from -0.6 to 0.6 V in the same netlist as the summing-node and integrator circuits. In 3 of 30 mismatch samples at tt (make model-budget) the first point of a sweep did not converge, at an op-amp of the integrator circuit that the sweep does not touch, and ngspice wrote the abort to stderr only. The sweeps now run in a deck of the OTAs alone, and the shared ngspice runner fails on an error line in stderr as well as in stdout.
+The model's first parameter deck swept each OTA's input from -0.6 to 0.6 V in the same netlist as the summing-node and integrator circuits. In 3 of 30 mismatch samples at tt (make model-budget) the first point of a sweep did not converge, at an op-amp of the integrator circuit that the sweep does not touch, and ngspice wrote the abort to stderr only. The sweeps now run in a deck of the OTAs alone, and the shared ngspice runner fails on an error line in stderr as well as in stdout. With that in, two other samples stopped at the first step of the slew transient, at a bias output whose first load was an op-amp with the 1 GH and 1 F DC feedback of the gain runs. The slew followers now take the bias outputs themselves, in a deck without those loops, and all 30 samples run.

@@ -253,3 +253,12 @@ def test_bp_centre_of_the_ideal_biquad_is_f0_and_moves_with_b1():
     # B1 four times B2 keeps w0 at the root of the product and bp's centre with it
     parameters["codes"][model.NOMINAL]["op1"]["b"] *= 4
     assert model.bp_centre(parameters) == pytest.approx(2 * f0, rel=0.01)
+
+
+def test_a_value_that_is_not_finite_fails():
+    with pytest.raises(ValueError):
+        model.figures("f0 = nan\n")
+    with pytest.raises(ValueError):
+        model.read_points("point 12 gmr nan -1.9E-07\n")
+    with pytest.raises(ValueError):
+        model.read_points("code 3 0 op1 inf -500\n")
