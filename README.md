@@ -96,7 +96,7 @@ The project needs `signoff`, the project's sign-off command, on PATH, with ngspi
 | `make` | runs the AC and supply benches at the typical corner on the extracted core |
 | `make test` | what CI runs: the GDS, the unit tests of the measurement scripts, the own LU.b and wide-metal spacing check of the GDS (layout/check_rules.py), `signoff run` on every configuration in `signoff/`, then the pending list |
 
-`bash .ci/run` installs what the tests use (make, patch, pytest and the klayout Python module), checks that ngspice, KLayout, signoff, iverilog and vvp are on PATH, and then calls `make test`; it prints its own run time, 976 s on an 8-core machine. Both configurations end SIGNOFF PASS in that run. Longer runs stay outside CI and keep their generated records in `crossings/`: `make crossings` (the shortest benches at four corners that cross the specification's ranges), `make mismatch` (200 samples of biquad_ac at tt, slow and fast), `make thd-offsets` (THD over 200 samples at slow and at fast with 1.08 V), `make taub` (tau_b moved by a load on both op-amp outputs, against the thesis' terms and the model), `make model-sweeps` (the model at all 16 codes, and its THD against amplitude and frequency beside transistor points) and `make model-budget` (the f0 error budget over 30 mismatch samples). `python3 doc/plots.py` (matplotlib, not needed by CI) redraws the plots from a finished sign-off run and those records.
+`bash .ci/run` installs what the tests use (make, patch, pytest and the klayout Python module), checks that ngspice, KLayout, signoff, iverilog and vvp are on PATH, and then calls `make test`; it prints its own run time, 929 s on an 8-core machine. Both configurations end SIGNOFF PASS in that run. Longer runs stay outside CI and keep their generated records in `crossings/`: `make crossings` (the shortest benches at four corners that cross the specification's ranges), `make mismatch` (200 samples of biquad_ac at tt, slow and fast), `make thd-offsets` (THD over 200 samples at slow and at fast with 1.08 V), `make taub` (tau_b moved by a load on both op-amp outputs, against the thesis' terms and the model), `make model-sweeps` (the model at all 16 codes, and its THD against amplitude and frequency beside transistor points) and `make model-budget` (the f0 error budget over 30 mismatch samples). `python3 doc/plots.py` (matplotlib, not needed by CI) redraws the plots from a finished sign-off run and those records.
 
 ## Layout of the repository
 
