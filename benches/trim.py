@@ -1,4 +1,4 @@
-"""Trim search: f0 and q at every code in one ngspice session, then the code nearest 50 kHz."""
+"""Trim search: bisection on f0(code) in one ngspice session, then the code nearest 50 kHz."""
 import os
 import re
 import subprocess
@@ -8,11 +8,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 50e3
 NOMINAL = 7
-CODES = range(16)
+TOP = 15
+# Four halvings of 0 to 15 leave the two codes around the target, and code 15 is run only when every code is low.
+MOST_CODES = 6
 ABOVE = ("ota", "biquad")
 # 20 points a decade to 200 kHz find f0 within 0.1% and q within 0.5% on known low-passes, three times faster than the AC bench.
 SWEEP = "ac dec 20 10 200k"
-POINT = re.compile(r"^trim_point code=(\d+) f0=(\S+) q=(\S+)$")
+POINT = re.compile(r"^trim_point code=(\S+) f0=(\S+) q=(\S+)$")
 FAILED = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!", re.I)
 BROKEN = re.compile(r"^\s*(error(?!:\s+measure)|fatal|.*timestep too small|.*simulation\(s\) aborted)", re.I)
 
@@ -31,28 +33,61 @@ def pins(code, vdd):
     return [f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4)]
 
 
+def supply(vdd):
+    """Moves every {vdd} source of the deck, and puts the pins of code $code on the new supply."""
+    return [f"alterparam vdd={vdd}", "reset", f"set supply = {vdd}"]
+
+
+def code_pins():
+    """The trim pins of code $code, on supply $supply."""
+    lines = [f"let bit{bit} = floor($code/{2 ** bit}) - 2*floor($code/{2 ** (bit + 1)})" for bit in range(4)]
+    lines += [f"let pin{bit} = bit{bit}*$supply" for bit in range(4)]
+    return lines + [f"alter vtrim{bit} dc=$&pin{bit}" for bit in range(4)]
+
+
+def point(label="trim_point"):
+    """f0 and q at code $code on supply $supply; leaves the f0 in $f0val."""
+    return [*code_pins(), "op", SWEEP, (ROOT / "benches/lib/f0q.inc").read_text().rstrip(),
+            f'echo "{label} code=$code f0=$&f0 q=$&q"', 'set f0val = "$&f0"', "destroy all"]
+
+
+def bisection(target=TARGET_HZ, measure=point):
+    """Smallest code whose f0 reaches the target, halving 0 to 15 from the nominal code; code 15 is run when no
+    code reached it. $below and $above end as the two codes around the target, $chosen as the nearer."""
+    remember = lambda side: [f'set {side} = "$code"', f'set f0{side} = "$f0val"']
+    lines = ["set low = 0", f"set high = {TOP}", "set reached = 0", "set below = -1",
+             "while $low lt $high", "let middle = floor(($low + $high)/2)", 'set code = "$&middle"', *measure(),
+             f"if $f0val ge {target:g}", 'set high = "$code"', "set reached = 1", *remember("above"), "else",
+             "let next = $code + 1", 'set low = "$&next"', *remember("below"), "end", "end",
+             "if $reached eq 0", f"set code = {TOP}", *measure(), *remember("above"), "end"]
+    # ties go to the lower code, as in nearest()
+    lines += ['set chosen = "$above"', "if $below ge 0", f"let gap_below = abs($f0below - {target:g})",
+              f"let gap_above = abs($f0above - {target:g})", "if gap_below le gap_above", 'set chosen = "$below"',
+              "end", "end", "destroy all"]
+    return lines
+
+
 def deck(header, netlist, vdd):
-    measure = (ROOT / "benches/lib/f0q.inc").read_text()
-    lines = ["* trim search", *circuit(header, netlist), ".control"]
-    for code in CODES:
-        lines += pins(code, vdd)
-        lines += ["op", SWEEP, measure, f'echo "trim_point code={code} f0=$&f0 q=$&q"', "destroy all"]
-    lines += [".endc", ".end"]
+    lines = ["* trim search", *circuit(header, netlist), ".control", f"set supply = {vdd}", *bisection(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def points(log):
+def points(log, label="trim_point"):
     """Code to (f0, q) from the run's log; a code whose measure failed is left out."""
     found, failed = {}, False
+    pattern = re.compile(rf"^{label} code=(\S+) f0=(\S+) q=(\S+)$")
     for line in log.splitlines():
         if BROKEN.match(line):
             raise ValueError(f"ngspice: {line.strip()}")
         if FAILED.match(line):
             failed = True
             continue
-        match = POINT.match(line.strip())
+        match = pattern.match(line.strip())
         if match:
-            code = int(match[1])
+            code = float(match[1])
+            if code != int(code) or not 0 <= code <= TOP:
+                raise ValueError(f"code {match[1]} is no trim code")
+            code = int(code)
             if code in found:
                 raise ValueError(f"code {code} printed twice")
             if not failed:
@@ -67,6 +102,21 @@ def nearest(found, target=TARGET_HZ):
     return min(sorted(found), key=lambda code: abs(found[code][0] - target))
 
 
+def bracketed(found, target=TARGET_HZ):
+    """The code nearest the target, after checking that the codes run are few, rise with the code, and hold
+    the two codes around the target (or an end of the range)."""
+    if len(found) > MOST_CODES:
+        raise ValueError(f"{len(found)} codes run, more than {MOST_CODES}")
+    codes = sorted(found)
+    if any(found[later][0] <= found[earlier][0] for earlier, later in zip(codes, codes[1:])):
+        raise ValueError("f0 does not rise with the code: " + ", ".join(f"{code}: {found[code][0]:.0f}" for code in codes))
+    low = [code for code in codes if found[code][0] < target]
+    high = [code for code in codes if found[code][0] >= target]
+    if not (high and high[0] == 0) and not (low and low[-1] == TOP) and not (low and high and high[0] == low[-1] + 1):
+        raise ValueError(f"the codes run ({codes}) do not hold the two around {target:.0f} Hz")
+    return nearest(found, target)
+
+
 def simulate(folder, name, text, timeout=900):
     """Writes NAME.sp in folder, runs ngspice on it and keeps NAME.log; any exit code or error line fails."""
     (folder / f"{name}.sp").write_text(text)
@@ -79,11 +129,11 @@ def simulate(folder, name, text, timeout=900):
 
 
 def search(folder, header, netlist, vdd):
-    """Runs the code sweep in folder; returns every code's (f0, q) and the code nearest the target."""
+    """Runs the bisection in folder; returns every code run with its (f0, q), and the code nearest the target."""
     found = points(simulate(folder, "trim", deck(header, netlist, vdd)))
     if NOMINAL not in found:
         raise ValueError(f"the nominal code {NOMINAL} gave no f0")
-    return found, nearest(found)
+    return found, bracketed(found)
 
 
 def environment():
@@ -102,8 +152,7 @@ def main():
     except ValueError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    for each in sorted(found):
-        print(f"f0_code{each}_khz = {found[each][0] / 1e3:.4f}")
+    print(f"codes_run = {len(found)}")
     print(f"f0_untrimmed_khz = {found[NOMINAL][0] / 1e3:.4f}")
     print(f"code = {code}")
     print(f"f0_khz = {found[code][0] / 1e3:.4f}")

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import trim  # noqa: E402
+from spice_cases import run  # noqa: E402
 
 
 def log(*pairs):
@@ -24,6 +25,13 @@ def test_nearest_code_is_picked_whatever_the_order():
 def test_points_are_read_with_their_values():
     found = trim.points(log((0, 38.3e3, 1.1), (7, 52.1e3, 1.008)))
     assert found == {0: (38.3e3, 1.1), 7: (52.1e3, 1.008)}
+    assert trim.points("trim_point code=1.100000e+01 f0=5e4 q=1") == {11: (5e4, 1.0)}
+
+
+def test_a_code_outside_the_range_fails():
+    for code in ("6.5", "16", "-1"):
+        with pytest.raises(ValueError):
+            trim.points(f"trim_point code={code} f0=5e4 q=1")
 
 
 def test_a_point_after_a_failed_measure_is_dropped():
@@ -71,7 +79,67 @@ def test_the_search_deck_takes_the_core_from_the_netlist():
     included = re.findall(r"(?m)^\.include (\S+)$", text)
     assert "HEADER" in included and "NETLIST" in included
     assert not [path for path in included if Path(path).stem in DRAWN]
-    assert text.count("alter vtrim3 dc=1.2") == 8
+    assert "set supply = 1.2" in text
+    assert not re.search(r"(?m)^alter vtrim\d dc=[0-9]", text)
+
+
+def test_the_bracket_is_checked_before_the_nearest_code_is_taken():
+    assert trim.bracketed({7: (51.3e3, 1), 3: (42.4e3, 1), 5: (46.9e3, 1), 6: (49.1e3, 1)}) == 6
+    assert trim.bracketed({7: (58e3, 1), 3: (52e3, 1), 1: (50.2e3, 1), 0: (48.9e3, 1)}) == 1
+    assert trim.bracketed({7: (40e3, 1), 11: (44e3, 1), 13: (46e3, 1), 14: (47e3, 1), 15: (47.5e3, 1)}) == 15
+    assert trim.bracketed({7: (60e3, 1), 3: (56e3, 1), 1: (54e3, 1), 0: (53e3, 1)}) == 0
+
+
+def test_a_search_that_lost_its_bracket_fails():
+    # 3 and 7 run, but the code just below the target (6) did not
+    with pytest.raises(ValueError):
+        trim.bracketed({7: (51.3e3, 1), 3: (42.4e3, 1), 5: (46.9e3, 1)})
+    with pytest.raises(ValueError):
+        trim.bracketed({7: (40e3, 1), 11: (44e3, 1), 13: (46e3, 1), 14: (47e3, 1)})
+
+
+def test_f0_that_does_not_rise_with_the_code_fails():
+    with pytest.raises(ValueError):
+        trim.bracketed({5: (46.9e3, 1), 6: (51.0e3, 1), 7: (49.1e3, 1)})
+    with pytest.raises(ValueError):
+        trim.bracketed({5: (51.0e3, 1), 6: (49.1e3, 1), 7: (46.9e3, 1)})
+
+
+def test_more_than_six_codes_fail():
+    with pytest.raises(ValueError):
+        trim.bracketed({code: (45e3 + 1e3 * code, 1) for code in range(7)})
+
+
+CASE = (Path(__file__).parent / "cases/bisection.sp").read_text()
+
+
+def fake(curve):
+    """A measure that takes f0 from a formula of $code, after setting the pins as the real one does."""
+    return lambda: [*trim.code_pins(), "op", f"let f0 = {curve}",
+                    'echo "trim_point code=$code f0=$&f0 q=1 pins=$&v(s0) $&v(s1) $&v(s2) $&v(s3)"',
+                    'set f0val = "$&f0"', "destroy all"]
+
+
+@pytest.mark.parametrize("curve", ["40000 + 1500*$code", "44000 + 1000*$code", "30000 + 100*$code",
+                                   "60000 + 100*$code", "35000 + 3000*$code", "47000 + 300*$code"])
+def test_the_bisection_finds_the_nearest_code_in_six_codes_at_most(tmp_path, curve):
+    text = CASE.replace("SEARCH", "\n".join(trim.bisection(measure=fake(curve))))
+    output = run(text, tmp_path)
+    found = trim.points(re.sub(r" pins=.*", "", output))
+    every = {code: (eval(curve.replace("$code", str(code))), 1.0) for code in range(16)}
+    assert len(found) <= trim.MOST_CODES
+    assert trim.bracketed(found) == trim.nearest(every)
+    chosen = re.search(r"(?m)^result chosen=(\S+)", output)
+    assert chosen and int(float(chosen[1])) == trim.nearest(every)
+
+
+def test_the_pins_carry_the_bits_of_the_code(tmp_path):
+    output = run(CASE.replace("SEARCH", "\n".join(trim.bisection(measure=fake("40000 + 1500*$code")))), tmp_path)
+    rows = re.findall(r"(?m)^trim_point code=(\S+) .* pins=(\S+) (\S+) (\S+) (\S+)$", output)
+    assert len(rows) == 4
+    for code, *pins in rows:
+        code = int(float(code))
+        assert [float(pin) for pin in pins] == pytest.approx([1.2 * (code >> bit & 1) for bit in range(4)], abs=1e-6)
 
 
 def test_an_error_on_stderr_fails_the_run(monkeypatch, tmp_path):
