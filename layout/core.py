@@ -27,6 +27,7 @@ GROUP_GAP = 1.0
 ROW_SPACE = 1.0
 TALL = 16.0
 MIM_SPACE = 1.2
+WELL_MARGIN = 1.0
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -73,6 +74,24 @@ def subcircuit(name):
     if ports is None:
         raise ValueError(f"cells/{name}.spice holds no .subckt {name}")
     return ports, elements
+
+
+def spread(devices):
+    """Lists of fingers, one list a device, spread evenly and mirrored about the centre, with a dummy at each end."""
+    total = sum(len(parts) for parts in devices)
+    slots = []
+    for index, parts in enumerate(devices):
+        for count, part in enumerate(parts):
+            position = (count + 0.5) * total / len(parts)
+            slots.append((position, index if position < total / 2 else -index, part))
+    ordered = [part for *_, part in sorted(slots, key=lambda slot: slot[:2])]
+    return dummies(ordered)
+
+
+def dummies(ordered):
+    rail = {"nmos": "vss", "pmos": "vdd"}[ordered[0].kind]
+    ends = [Finger(part.kind, part.width, part.length, rail, rail, rail) for part in (ordered[0], ordered[-1])]
+    return [ends[0], *ordered, ends[1]]
 
 
 def snap(value):
@@ -122,17 +141,7 @@ class Schematic:
 
     def group(self, names):
         """Fingers of matched devices spread evenly, mirrored about the centre, with a dummy at each end."""
-        total = sum(len(self.fingers(name)) for name in names)
-        slots = []
-        for index, name in enumerate(names):
-            parts = self.fingers(name)
-            for count, part in enumerate(parts):
-                position = (count + 0.5) * total / len(parts)
-                slots.append((position, index if position < total / 2 else -index, part))
-        ordered = [part for *_, part in sorted(slots, key=lambda slot: slot[:2])]
-        rail = {"nmos": "vss", "pmos": "vdd"}[ordered[0].kind]
-        ends = [Finger(part.kind, part.width, part.length, rail, rail, rail) for part in (ordered[0], ordered[-1])]
-        return [ends[0], *ordered, ends[1]]
+        return spread([self.fingers(name) for name in names])
 
     def check(self):
         missing = sorted(set(self.elements) - self.used)
@@ -203,6 +212,15 @@ def outline(part):
 
 def unique(items):
     return list(dict.fromkeys(items))
+
+
+def net_of(key):
+    """A spine's trunk key: a net, or NET:N for one more trunk of a rail that shields its neighbours."""
+    return key.split(":")[0]
+
+
+def trunks_of(trunks, net):
+    return [x for key, x in trunks.items() if net_of(key) == net]
 
 
 def separate(nets, signals, quiet, rail):
@@ -283,9 +301,10 @@ class Row:
             name = {"vss": "ptap1", "vdd": "ntap1"}[self.rail]
             place(cell, pcell(name, w=f"{self.x1 - x0:.3f}u", l=f"{self.tie_length:.3f}u"), x0, bottom)
             self.tracks[("below", self.rail)] = bottom + self.tie_length / 2
+        # The well reaches 1 um past every PMOS active, to keep the well-proximity shift off the gates.
         if self.kind == "pmos":
-            rect(cell, "NWell", x0 - 0.3, y0 - self.tie_top - self.tie_length - 0.24, self.x1 + 0.3,
-                 y0 + self.height + 0.31)
+            rect(cell, "NWell", x0 - 0.3, y0 - self.tie_top - self.tie_length - 0.24, self.x1 + WELL_MARGIN - 0.5,
+                 y0 + self.height + WELL_MARGIN)
         return terminals
 
     def put(self, cell, part, x, y):
@@ -310,7 +329,7 @@ class Row:
 
 
 def connect(cell, row, terminals, trunks):
-    """Stubs to the tracks, tracks and tie strip to their trunks; returns [(net, y)] where trunks are met."""
+    """Stubs to the tracks, tracks and tie strip to their trunks; returns [(trunk, y)] where trunks are met."""
     spans = {}
     for net, x, y, band in terminals:
         track = row.tracks[(band, net)]
@@ -322,23 +341,27 @@ def connect(cell, row, terminals, trunks):
             via(cell, x, track, "Metal2", "Metal3")
             spans.setdefault((band, net), []).append(x)
     for (band, net), xs in spans.items():
-        reach = xs + ([trunks[net]] if net in trunks else [])
+        reach = xs + trunks_of(trunks, net)
         hwire(cell, "Metal3", min(reach) - 0.2, max(reach) + 0.2, row.tracks[(band, net)], TRACK)
-        if net in trunks:
-            via(cell, trunks[net], row.tracks[(band, net)], "Metal3", "Metal4")
+        for x in trunks_of(trunks, net):
+            via(cell, x, row.tracks[(band, net)], "Metal3", "Metal4")
 
     # spare rail tracks, as wide as the band they shield
+    rails = trunks_of(trunks, row.rail)
     if row.shields:
-        reach = [x for (band, _), xs in spans.items() if band == "above" for x in xs] + [trunks[row.rail]]
+        reach = [x for (band, _), xs in spans.items() if band == "above" for x in xs] + rails
         for y in row.shields:
             hwire(cell, "Metal3", min(reach) - 0.2, max(reach) + 0.2, y, TRACK)
-            via(cell, trunks[row.rail], y, "Metal3", "Metal4")
-    if row.rail in trunks:
+            for x in rails:
+                via(cell, x, y, "Metal3", "Metal4")
+    if rails:
         y = row.tracks[("below", row.rail)]
-        hwire(cell, "Metal1", min(row.x0, trunks[row.rail]), max(row.x1, trunks[row.rail]), y, 0.6)
-        via(cell, trunks[row.rail], y, "Metal1", "Metal4")
-    return [(net, row.tracks[(band, net)]) for band, net in row.tracks if net in trunks] + \
-           [(row.rail, y) for y in row.shields]
+        hwire(cell, "Metal1", min(row.x0, *rails), max(row.x1, *rails), y, 0.6)
+        for x in rails:
+            via(cell, x, y, "Metal1", "Metal4")
+    keys = lambda net: [key for key in trunks if net_of(key) == net]
+    return [(key, row.tracks[(band, net)]) for band, net in row.tracks for key in keys(net)] + \
+           [(key, y) for y in row.shields for key in keys(row.rail)]
 
 
 class Block:
@@ -358,7 +381,7 @@ class Block:
                     seen.setdefault(net, set()).add((id(row), band))
         needs = [net for net in ports if net in seen] + \
                 [net for net in seen if net not in ports and (len(seen[net]) > 1 or net in extra)]
-        needs = [net for net in order if net in needs] + [net for net in needs if net not in order]
+        needs = [key for key in order if net_of(key) in needs] + [net for net in needs if net not in order]
         spine = max(row.width for row in left) + 0.6
         self.trunks = {net: spine + index * PITCH for index, net in enumerate(needs)}
 
@@ -376,8 +399,8 @@ class Block:
             for row in left:
                 joins += connect(self.cell, row, row.draw(self.cell, 0, y + row.depth), self.trunks)
                 y = row.top + row.rise + ROW_SPACE
-        self.spans = {net: [min(y for name, y in joins if name == net) - 0.15,
-                            max(y for name, y in joins if name == net) + 0.15] for net in self.trunks}
+        self.spans = {key: [min(y for name, y in joins if name == key) - 0.15,
+                            max(y for name, y in joins if name == key) + 0.15] for key in self.trunks}
         self.top = max(row.top + row.rise for row in rows)
         self.width = max(row.x1 for row in rows) + 0.3
         self.bottom = self.rows_bottom = 0
@@ -396,10 +419,11 @@ class Block:
 
 # cells
 
-# Each spine keeps a rail, or a trunk that stops lower, between two signal trunks.
-SPINES = {"opamp": ["tail", "inp", "vss", "inn", "vdd", "out"],
-          "ota": ["inp", "vdd", "inn", "vss", "out"],
-          "ota_dual": ["inp", "inn", "vdd", "outa", "vss", "outb", "tail"]}
+# Each spine keeps a rail between two signal trunks, and between a signal and a bias trunk. The inputs that
+# carry vcm or vcm_ref have vss on both sides, so that no supply ripple couples into them.
+SPINES = {"opamp": ["ibias", "vdd", "tail", "vss", "inp", "vss:2", "inn", "vss:3", "out", "vss:4"],
+          "ota": ["ibias", "vss", "out", "vdd", "inn", "vss:2", "inp", "vss:3"],
+          "ota_dual": ["ibias", "vss", "outb", "vdd", "outa", "vss:2", "inp", "vss:3", "inn", "vss:4"]}
 QUIET = ["vdd", "vss", "ibias", "tail"]
 
 
@@ -451,6 +475,11 @@ def opamp():
     wide = across * (mim.width() + MIM_SPACE) - MIM_SPACE
     # The sheets must reach over the spine, where both plates meet their trunks.
     left = max(0.6, max(block.trunks.values()) + 2.0 - wide)
+    # The top plate's tab must stay 0.6 um from every MIM edge (MIM.e), so it may not fall near a gap.
+    edges = lambda left: [left + column * (mim.width() + MIM_SPACE) + side * mim.width()
+                          for column in range(across) for side in (0, 1)]
+    while any(abs(edge - block.trunks[top_plate]) < 1.6 for edge in edges(left)):
+        left += 0.5
     high = block.top + 0.4
     for index in range(count):
         x = left + index % across * (mim.width() + MIM_SPACE)
