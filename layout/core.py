@@ -149,6 +149,20 @@ class Schematic:
             raise ValueError(f"{self.name}: no drawing for {', '.join(missing)}")
 
 
+class Merged(Schematic):
+    """Instances of one cell drawn as one block: elements PREFIX.NAME whose nets are the core's, or PREFIX.NET
+    inside the instance."""
+
+    def __init__(self, name, cell, instances):
+        inner = Schematic(cell)
+        self.name, self.elements, self.used = name, {}, set()
+        for prefix, pins in instances:
+            for element, (nets, model, values) in inner.elements.items():
+                mapped = [pins.get(net, f"{prefix}.{net}") for net in nets]
+                self.elements[f"{prefix}.{element}"] = (mapped, model, values)
+        self.ports = unique(net for _, pins in instances for net in pins.values())
+
+
 # geometry
 
 def dbu(value):
@@ -370,7 +384,7 @@ class Block:
     With a right column the left column is one row whose bands lie under and over the whole right
     column, so that tracks coming into the spine from the two sides never share a height."""
 
-    def __init__(self, name, ports, left, right=(), extra=(), order=()):
+    def __init__(self, name, ports, left, right=(), extra=(), order=(), indent=0.0):
         self.cell = layout.create_cell(name)
         self.ports = ports
         rows = [*left, *right]
@@ -382,7 +396,7 @@ class Block:
         needs = [net for net in ports if net in seen] + \
                 [net for net in seen if net not in ports and (len(seen[net]) > 1 or net in extra)]
         needs = [key for key in order if net_of(key) in needs] + [net for net in needs if net not in order]
-        spine = max(row.width for row in left) + 0.6
+        spine = indent + max(row.width for row in left) + 0.6
         self.trunks = {net: spine + index * PITCH for index, net in enumerate(needs)}
 
         joins = []
@@ -393,17 +407,19 @@ class Block:
                 terminals = other.draw(self.cell, spine + len(needs) * PITCH + 0.6, y + other.depth)
                 joins += connect(self.cell, other, terminals, self.trunks)
                 y = other.top + other.rise + ROW_SPACE
-            joins += connect(self.cell, row, row.draw(self.cell, 0, row.depth, top=y - 0.7), self.trunks)
+            joins += connect(self.cell, row, row.draw(self.cell, indent, row.depth, top=y - 0.7), self.trunks)
         else:
             y = 0
             for row in left:
-                joins += connect(self.cell, row, row.draw(self.cell, 0, y + row.depth), self.trunks)
+                joins += connect(self.cell, row, row.draw(self.cell, indent, y + row.depth), self.trunks)
                 y = row.top + row.rise + ROW_SPACE
         self.spans = {key: [min(y for name, y in joins if name == key) - 0.15,
                             max(y for name, y in joins if name == key) + 0.15] for key in self.trunks}
         self.top = max(row.top + row.rise for row in rows)
         self.width = max(row.x1 for row in rows) + 0.3
         self.bottom = self.rows_bottom = 0
+        self.devices = (min(row.y0 for row in rows), max(row.y0 + row.height for row in rows))
+        self.plate = None
 
     def finish(self):
         """Draws the trunks; a port's trunk runs up to the top edge, where the core meets it."""
@@ -441,7 +457,36 @@ def ota(name):
     right = [Row("nmos", [*schematic.group(["XMT", "XMB"]), None, *mirror], signals, quiet),
              Row("pmos", loads[0], signals, quiet), Row("pmos", loads[1], signals, quiet)]
     schematic.check()
-    return Block(name, schematic.ports, [pair], right, order=SPINES[name]).finish()
+    return Block(name, schematic.ports, [pair], right, order=SPINES[name], indent=MIM_CLEAR + 0.6).finish()
+
+
+def twin(name, instances, quiet_ports=("vdd", "vss", "ibias")):
+    """Two `ota` instances whose tail ratio sets a figure (gma and gmb, Q), as one block: the four pair devices
+    side by side in one row, the two tails common-centroid over two rows, each with its diode at the centre,
+    and the mirrors of each beside its twin's."""
+    schematic = Merged(name, "ota", instances)
+    (a, pins), (b, _) = instances
+    quiet = unique(net for _, pins in instances for port, net in pins.items() if port in quiet_ports)
+    signals = [net for net in schematic.ports if net not in quiet]
+    fingers = lambda prefix, device: schematic.fingers(f"{prefix}.{device}")
+    pair = Row("nmos", dummies([*fingers(a, "XM1"), *fingers(b, "XM1"), *fingers(b, "XM2"), *fingers(a, "XM2")]),
+               signals, quiet)
+    tails = {prefix: fingers(prefix, "XMT") for prefix in (a, b)}
+    half = len(tails[a]) // 2
+    right = [Row("nmos", spread([tails[a][:half], tails[b][:half], fingers(a, "XMB")]), signals, quiet),
+             Row("nmos", spread([tails[b][half:], tails[a][half:], fingers(b, "XMB")]), signals, quiet),
+             Row("nmos", [*spread([fingers(a, "XMNCO"), fingers(a, "XMNC")]), None,
+                          *spread([fingers(b, "XMNC"), fingers(b, "XMNCO")])], signals, quiet)]
+    for load, copy in (("XMPA", "XMPAO"), ("XMPB", "XMPBO")):
+        right.append(Row("pmos", [*spread([fingers(a, load), fingers(a, copy)]), None,
+                                  *spread([fingers(b, copy), fingers(b, load)])], signals, quiet))
+    schematic.check()
+    ib = [pins["ibias"] for _, pins in instances]
+    out = unique(pins["out"] for _, pins in instances)
+    order = [ib[0], "vdd", ib[1], "vss"]
+    for index, net in enumerate(unique([*out, pins["inn"], pins["inp"]])):
+        order += [net, f"vss:{index + 2}"]
+    return Block(name, schematic.ports, [pair], right, order=order, indent=MIM_CLEAR + 0.6).finish()
 
 
 def opamp():
@@ -465,7 +510,8 @@ def opamp():
     unit = pcell("cmim", w=f"{snap(schematic.size(units[0], 'w')):.3f}u", l=f"{snap(schematic.size(units[0], 'l')):.3f}u")
     count = len(units)
     schematic.check()
-    block = Block("opamp", schematic.ports, rows, extra=[top_plate], order=SPINES["opamp"])
+    # The rows stand in from the plate's left edge, which lies at the cell's edge, by the plate clearance.
+    block = Block("opamp", schematic.ports, rows, extra=[top_plate], order=SPINES["opamp"], indent=MIM_CLEAR + 0.6)
     cell = block.cell
 
     # Miller cap over the rows, its units under one Metal5 sheet and one TopMetal1 sheet
@@ -474,27 +520,29 @@ def opamp():
     down = math.ceil(count / across)
     wide = across * (mim.width() + MIM_SPACE) - MIM_SPACE
     # The sheets must reach over the spine, where both plates meet their trunks.
-    left = max(0.6, max(block.trunks.values()) + 2.0 - wide)
-    # The top plate's tab must stay 0.6 um from every MIM edge (MIM.e), so it may not fall near a gap.
-    edges = lambda left: [left + column * (mim.width() + MIM_SPACE) + side * mim.width()
-                          for column in range(across) for side in (0, 1)]
-    while any(abs(edge - block.trunks[top_plate]) < 1.6 for edge in edges(left)):
-        left += 0.5
-    high = block.top + 0.4
+    left = 0.6
+    if left + wide < max(block.trunks.values()) + 2.0:
+        raise ValueError("opamp: the Miller plate does not reach over the spine")
+    high = max(block.top + 0.4, block.devices[1] + MIM_CLEAR - 0.6)
     for index in range(count):
         x = left + index % across * (mim.width() + MIM_SPACE)
         y = high - index // across * (mim.height() + MIM_SPACE)
         place(cell, unit, x - mim.left, y - mim.top)
     span = pya.DBox(left, high - down * (mim.height() + MIM_SPACE) + MIM_SPACE, left + wide, high)
     plate = span.enlarged(0.6, 0.6)
+    block.plate = plate
     rect(cell, "Metal5", plate.left, plate.bottom, plate.right, plate.top)
     rect(cell, "TopMetal1", span.left + 0.17, span.bottom + 0.17, span.right - 0.17, span.top - 0.17)
 
     # bottom plate down to its trunk, top plate through a TopMetal1 tab past the Metal5 edge
     via(cell, block.trunks[bottom_plate], block.top - 0.3, "Metal4", "Metal5")
-    x, y = block.trunks[top_plate], plate.top + 0.9
+    # The tab comes down over the middle of the nearest unit, because TopMetal1 off the MIM keeps 0.6 um from it (MIM.e), and its strip keeps 1.64 um off the sheet (TM1.b).
+    x, y = block.trunks[top_plate], plate.top + 1.8
+    centres = [left + column * (mim.width() + MIM_SPACE) + mim.width() / 2 for column in range(across)]
+    tab = snap(min((centre + offset for centre in centres for offset in (-10, 0, 10)), key=lambda point: abs(point - x)))
     via(cell, x, y, "Metal4", "TopMetal1")
-    rect(cell, "TopMetal1", x - 0.82, plate.top - 1.5, x + 0.82, y + 0.82)
+    rect(cell, "TopMetal1", min(x, tab) - 0.82, y - 0.82, max(x, tab) + 0.82, y + 0.82)
+    rect(cell, "TopMetal1", tab - 0.82, plate.top - 1.5, tab + 0.82, y + 0.82)
     block.spans[top_plate][1] = y
     block.bottom = plate.bottom
     block.width = max(block.width, plate.right)
@@ -505,7 +553,13 @@ def opamp():
 # core
 
 # Each output OTA sits under its op-amp, next to the OTA that sets its gain; gmb sits under gma.
-COLUMNS = [["xint1.xop", "xint1.xgm", "xgmr"], ["xint2.xop", "xint2.xgm", "xgma", "xgmb"]]
+# gma and gmb are drawn as one block, because their tail ratio sets Q.
+COLUMNS = [["xint1.xop", "xint1.xgm", "xgmr"], ["xint2.xop", "xint2.xgm", "xgma+xgmb"]]
+TWINS = {"xgma+xgmb": ("ota_twin", ["xgma", "xgmb"])}
+# Each Miller plate covers its own op-amp and the output OTA under it whole, and nothing else: no plate
+# edge may cross a matched group, and the OTAs of each ratio pair must see the same cover.
+PAIRS = [("xint1.xop", "xint2.xop"), ("xint1.xgm", "xint2.xgm"), ("xgmr", "xgma+xgmb")]
+MIM_CLEAR = 2.0
 # The summing nodes carry the signal as a voltage, so they run in a gutter of their own between
 # the columns with a vss trunk on each side. Every other signal track or trunk has a rail beside it.
 SUMMING = ["iin", "bp_node"]
@@ -527,10 +581,40 @@ def leaves():
                                                                           for net in part_nets])))
         else:
             found[name] = (model, dict(zip(subcircuit(model)[0], nets)))
+    merged = {}
+    for name, (master, parts) in TWINS.items():
+        sources = [(part.lstrip("x"), found.pop(part)[1]) for part in parts]
+        nets = unique(net for _, pins in sources for net in pins.values())
+        found[name] = (master, {net: net for net in nets})
+        merged[master] = sources
     placed = sorted(name for column in COLUMNS for name in column)
     if placed != sorted(found):
         raise ValueError(f"core: instances {sorted(found)}, placed {placed}")
-    return ports, found
+    return ports, found, merged
+
+
+def cover(cell, placed):
+    """Checks that every placed instance's active area lies wholly under a Miller plate or wholly outside,
+    and that both of each pair in PAIRS see the same."""
+    plates = pya.Region()
+    for _, block, origin in placed:
+        if block.plate:
+            plates.insert(pya.Box(*(dbu(v) for v in (block.plate.left + origin.x, block.plate.bottom + origin.y,
+                                                      block.plate.right + origin.x, block.plate.top + origin.y))))
+    shares = {}
+    for name, block, origin in placed:
+        active = pya.Region(block.cell.begin_shapes_rec(layout.layer(*SPECS["Activ"]))).merged()
+        active.transform(pya.Trans(dbu(origin.x), dbu(origin.y)))
+        inside = (active & plates.sized(-dbu(MIM_CLEAR))).area() / active.area()
+        near = (active & plates.sized(dbu(MIM_CLEAR))).area() / active.area()
+        if inside < 1 - 1e-9 and near > 1e-9:
+            raise ValueError(f"core: a Miller plate edge lies across or within {MIM_CLEAR} um of {name} "
+                             f"({inside:.1%} covered)")
+        shares[name] = int(inside > 0.5)
+    for first, second in PAIRS:
+        if shares[first] != shares[second]:
+            raise ValueError(f"core: {first} and {second} see different plate cover")
+    return shares
 
 
 def shielded(nets, rails=("vdd", "vss")):
@@ -549,7 +633,7 @@ def core(blocks):
     """Two columns of instances with a channel over each instance for its pins, a gutter of trunks
     outside each column, the summing nodes in a gutter between the columns, and a channel under both
     that joins the rails and references. A port with one pin leaves at the side of its column."""
-    ports, instances = leaves()
+    ports, instances, _ = leaves()
     cell = layout.create_cell("core")
     width = max(block.width for block in blocks.values())
 
@@ -607,9 +691,10 @@ def core(blocks):
         return spaced
 
     # columns, top down
-    ends = []
+    ends, placed = [], []
     for side, column in enumerate(COLUMNS):
         y = lowest = 0
+        plate_floor = None
         for name in column:
             master, pins = instances[name]
             block = blocks[master]
@@ -621,6 +706,11 @@ def core(blocks):
             if first:
                 level = top - first[0] * PITCH - side * PITCH
                 top = snap(2 * PITCH * math.floor(level / (2 * PITCH) + 1e-6) + (first[0] + side) * PITCH)
+            # An instance that would reach past the plate's lower edge moves below it, by whole level pairs.
+            floor = snap(top - (len(order) - 1) * PITCH) - 0.6
+            low, high = [floor - block.top + edge for edge in block.devices]
+            if plate_floor is not None and low < plate_floor + MIM_CLEAR and high > plate_floor - MIM_CLEAR:
+                top -= 2 * PITCH * math.ceil((high - plate_floor + MIM_CLEAR) / (2 * PITCH) - 1e-6)
             levels = [snap(top - index * PITCH) for index in range(len(order))]
             tracks = {}
             for net, level in zip(order, levels):
@@ -628,6 +718,9 @@ def core(blocks):
                     tracks.setdefault(net, level)
             floor = levels[-1] - 0.6
             origin = pya.DVector(lefts[side], floor - block.top)
+            placed.append((name, block, origin))
+            if block.plate:
+                plate_floor = origin.y + block.plate.bottom
             cell.insert(pya.CellInstArray(block.cell.cell_index(), pya.Trans(dbu(origin.x), dbu(origin.y))))
             xs = {}
             for port in block.ports:
@@ -664,6 +757,7 @@ def core(blocks):
             reach[x].append(level)
         if net in ports:
             label(cell, net, (min(xs) + max(xs)) / 2, level, "Metal3")
+    cover(cell, placed)
 
     # trunks, the middle vss trunks and a summing port up to the top edge
     for x, levels in reach.items():
@@ -676,8 +770,11 @@ def core(blocks):
 
 
 blocks = {"opamp": opamp(), "ota_dual": ota("ota_dual"), "ota": ota("ota")}
+blocks.update({master: twin(master, sources) for master, sources in leaves()[2].items()})
 if TOP == "core":
     top = core(blocks)
+    box = top.dbbox()
+    print(f"core: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
 else:
     blocks[TOP].label()
     top = blocks[TOP].cell
