@@ -441,12 +441,14 @@ SPINES = {"opamp": ["ibias", "vdd", "tail", "vss", "inp", "vss:2", "inn", "vss:3
           "ota": ["ibias", "vss", "out", "vdd", "inn", "vss:2", "inp", "vss:3"],
           "ota_dual": ["ibias", "vss", "outb", "vdd", "outa", "vss:2", "inp", "vss:3", "inn", "vss:4"]}
 QUIET = ["vdd", "vss", "ibias", "tail"]
+# In an OTA's rows only a rail may lie beside a signal track: its bias track is no shield.
+RAILS = ["vdd", "vss"]
 
 
 def ota(name):
     schematic = Schematic(name)
     signals = [net for net in schematic.ports if net not in QUIET]
-    quiet = [net for net in schematic.ports if net in QUIET]
+    quiet = RAILS
     if name == "ota":
         loads = [schematic.group(["XMPA", "XMPAO"]), schematic.group(["XMPB", "XMPBO"])]
         mirror = schematic.group(["XMNCO", "XMNC"])
@@ -466,8 +468,9 @@ def twin(name, instances, quiet_ports=("vdd", "vss", "ibias")):
     and the mirrors of each beside its twin's."""
     schematic = Merged(name, "ota", instances)
     (a, pins), (b, _) = instances
-    quiet = unique(net for _, pins in instances for port, net in pins.items() if port in quiet_ports)
-    signals = [net for net in schematic.ports if net not in quiet]
+    signals = [net for _, pins in instances for port, net in pins.items() if port not in quiet_ports]
+    signals = unique(signals)
+    quiet = RAILS
     fingers = lambda prefix, device: schematic.fingers(f"{prefix}.{device}")
     pair = Row("nmos", dummies([*fingers(a, "XM1"), *fingers(b, "XM1"), *fingers(b, "XM2"), *fingers(a, "XM2")]),
                signals, quiet)
@@ -617,12 +620,12 @@ def cover(cell, placed):
     return shares
 
 
-def shielded(nets, rails=("vdd", "vss")):
-    """The nets with a rail before each one; the last rail given repeats."""
+def shielded(nets):
+    """The nets with vss on both sides of each one."""
     order = []
-    for index, net in enumerate(nets):
-        order += [rails[min(index, len(rails) - 1)], net]
-    return order
+    for net in nets:
+        order += ["vss", net]
+    return order + ["vss"] if nets else []
 
 
 def label(cell, net, x, y, name):
@@ -662,7 +665,7 @@ def core(blocks):
     lefts = [0.5 + len(outer[0]) * PITCH + 0.8]
     named = {lefts[0] - 1.4 - index * PITCH: net for index, net in enumerate(outer[0])}
     centre = {lefts[0] + width + 0.8 + index * MIDDLE_PITCH: net
-              for index, net in enumerate(shielded(SUMMING, ("vss",)) + ["vss"])}
+              for index, net in enumerate(shielded(SUMMING))}
     named.update(centre)
     lefts.append(max(centre) + 1.4)
     named.update({lefts[1] + width + 0.8 + index * PITCH: net for index, net in enumerate(outer[1])})
@@ -681,9 +684,7 @@ def core(blocks):
         quiet = [net for net in names if net not in ("vdd", "vss") and not signal(net)]
         loud = [net for net in names if signal(net) and route(net) != "middle"] + \
                [net for net in names if route(net) == "middle"]
-        order = quiet + shielded(loud)
-        order += [rail for rail in ("vdd", "vss") if rail in names and rail not in order]
-        order = order if order[-1] == "vss" else order + ["vss"]
+        order = quiet + (["vdd"] if "vdd" in names else []) + (shielded(loud) or ["vss"])
         # A summing node keeps a free level on each side, to cut its capacitance to the shields.
         spaced = []
         for net in order:
