@@ -152,6 +152,8 @@ def slew_deck(header, netlist, caps):
                   f"meas tran high{number} when step{number}={high:g} rise=1",
                   f"let slew{number} = {high - low:g}/(high{number} - low{number})",
                   f'echo "op{number}_slew = $&slew{number}"']
+    lines += ["meas tran vcm_v find v(vc) at=1u", "meas tran vcm_ref_v find v(vr) at=1u",
+              'echo "vcm_v = $&vcm_v"', 'echo "vcm_ref_v = $&vcm_ref_v"']
     lines += ["alter iref acmag=1", f"ac lin 1 {F0_HZ:g} {F0_HZ:g}"]
     lines += ["let z = 1/v(vcm_ref)", "let zr = real(z)", "let zi = imag(z)", 'echo "y_ref_re = $&zr"', 'echo "y_ref_im = $&zi"']
     lines += [".endc", ".end"]
@@ -310,9 +312,10 @@ def measure(folder, header, netlist, vdd, codes_run=CODES):
     trim.simulate(folder, "model_curves", curves_deck(header, netlist, caps))
     _, codes = read_points(trim.simulate(folder, "model_codes", codes_deck(header, netlist, caps, vdd, codes_run)))
     slews = figures(trim.simulate(folder, "model_slew", slew_deck(header, netlist, caps)))
-    complete(slews, ["op1_slew", "op2_slew", "y_ref_re", "y_ref_im"], "slew and vcm_ref run")
+    complete(slews, ["op1_slew", "op2_slew", "y_ref_re", "y_ref_im", "vcm_v", "vcm_ref_v"], "slew and vcm_ref run")
 
-    parameters = {"wiring": caps, "otas": {}, "curves": {}, "codes": {}}
+    parameters = {"wiring": caps, "otas": {}, "curves": {}, "codes": {},
+                  "rails": {"vdd": vdd, "vcm": slews["vcm_v"], "vcm_ref": slews["vcm_ref_v"]}}
     for name in OTAS:
         parameters["otas"][name] = fit_ota(points[(F0_HZ, name)])
     for name, (source, current, sign) in CURVES.items():
@@ -360,6 +363,10 @@ def parameter_file(parameters, code, path, dt=1e-9):
         lines += [f"{name}.{key} {value:.9e}" for key, value in fitted.items()]
     for node in ("hp", "bp", "ref", "x1", "x2"):
         lines += [f"{node}.{key} {value:.9e}" for key, value in parameters[node].items()]
+    # rails: the summing nodes are taken from vcm and the op-amp outputs from vcm_ref
+    rails = parameters["rails"]
+    for name, level in (("hp", "vcm"), ("bp", "vcm"), ("op1", "vcm_ref"), ("op2", "vcm_ref")):
+        lines += [f"{name}.low {-rails[level]:.9e}", f"{name}.high {rails['vdd'] - rails[level]:.9e}"]
     for name in OTAS:
         lines += [f"{name}.{key} {value:.9e}" for key, value in parameters["otas"][name].items()]
         shape = parameters["curves"][name]

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 AMPLITUDES_UA = (0.1, 0.3, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
 FREQUENCIES_KHZ = (1, 2, 5, 10, 15, 20)
 # transistor points beside the model's, as (kHz, uA peak); the first is biquad_thd's
-TRANSISTOR_POINTS = ((5, 1.0), (5, 0.5), (5, 2.0), (5, 3.0), (2, 1.0), (20, 1.0))
+TRANSISTOR_POINTS = ((5, 1.0), (5, 0.5), (5, 2.0), (5, 2.5), (5, 3.0), (2, 1.0), (20, 1.0))
 
 
 def label(value):

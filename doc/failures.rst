@@ -172,3 +172,7 @@ The parameter loader first used `case` on strings, and Icarus 13 took the first 
 The OTA curve sweeps stopped in three mismatch samples
 ------------------------------------------------------
 The model's first parameter deck swept each OTA's input from -0.6 to 0.6 V in the same netlist as the summing-node and integrator circuits. In 3 of 30 mismatch samples at tt (make model-budget) the first point of a sweep did not converge, at an op-amp of the integrator circuit that the sweep does not touch, and ngspice wrote the abort to stderr only. The sweeps now run in a deck of the OTAs alone, and the shared ngspice runner fails on an error line in stderr as well as in stdout. With that in, two other samples stopped at the first step of the slew transient, at a bias output whose first load was an op-amp with the 1 GH and 1 F DC feedback of the gain runs. The slew followers now take the bias outputs themselves, in a deck without those loops, and all 30 samples run.
+
+The model's summing nodes ran past the rails
+--------------------------------------------
+The model's amplitude sweep at the slow corner read 66.5% at 2.5 uA, above its own 12.8% at 2 uA and 18.8% at 3 uA. A trace of the model's nodes at that point showed hp running to -5.7 V and +6.6 V, far outside the 0 to 1.08 V supply. Once the OTAs that hold hp saturate, the model's node integrated freely, because neither the summing nodes nor the op-amp outputs had a limit, and the overdriven op-amps then wound up. The summing nodes and the op-amp outputs are now held between the rails, from the vdd, vcm and vcm_ref of the same run. With that, the model reads 27.0% at 2.5 uA against 25.3% for the transistors (one-off ngspice run of the `model_thd` transistor deck at slow, 5 kHz, 2.5 uA, on the drawn core before the supply-range repairs). The transistors themselves read 13.3%, 25.3% and 21.2% at 2, 2.5 and 3 uA, so the sweep is not monotonic there on either. The 2.5 uA point is now one of the transistor points of `make model-sweeps`.

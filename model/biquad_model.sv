@@ -7,18 +7,21 @@
 
 `timescale 1ns / 1ps
 
-// op-amp with its Miller capacitor: B/(s + B/A0) from the first stage, then (1 + s tau_z)/(1 + s tau_p)
+// op-amp with its Miller capacitor: B/(s + B/A0) from the first stage, then (1 + s tau_z)/(1 + s tau_p),
+// its output held between the rails
 module opamp_model (
     input  logic clk,
     input  logic reset,
     input  real  vin,
     output real  vo
 );
-  real dt, b, a0, slew, tau_z, tau_p;
+  real dt, b, a0, slew, tau_z, tau_p, low, high;
   real x, y, dx, pole;
 
   task automatic set(input string field, input int index, input real value);
     if (field == "dt") dt = value;
+    else if (field == "low") low = value;
+    else if (field == "high") high = value;
     else if (field == "b") b = value;
     else if (field == "a0") a0 = value;
     else if (field == "slew") slew = value;
@@ -28,14 +31,18 @@ module opamp_model (
     pole = 1.0 - $exp(-dt / tau_p);
   endtask
 
+  function automatic real clamp(input real v);
+    return v < low ? low : (v > high ? high : v);
+  endfunction
+
   always @(posedge clk) begin
     if (reset) begin
       x <= 0.0;
       y <= 0.0;
     end else begin
       dx = slew * $tanh(b * vin / slew) - b / a0 * x;
-      x <= x + dt * dx;
-      y <= y + (x + tau_z * dx - y) * pole;
+      x <= clamp(x + dt * dx);
+      y <= clamp(y + (x + tau_z * dx - y) * pole);
     end
   end
 
@@ -92,7 +99,7 @@ module ota_model (
   assign iout = i;
 endmodule
 
-// summing node: C dv/dt = i_in - g v
+// summing node: C dv/dt = i_in - g v, held between the rails, where the devices on it leave saturation
 module node_model (
     input  logic clk,
     input  logic reset,
@@ -100,18 +107,22 @@ module node_model (
     output real  v
 );
   real dt, g, c;
-  real state;
+  real low = -1.0e9, high = 1.0e9;
+  real state, next;
 
   task automatic set(input string field, input int index, input real value);
     if (field == "dt") dt = value;
     else if (field == "g") g = value;
     else if (field == "c") c = value;
+    else if (field == "low") low = value;
+    else if (field == "high") high = value;
     else $fatal(1, "model error: unknown node parameter %s", field);
   endtask
 
   always @(posedge clk) begin
+    next = state + dt * (i_in - g * state) / c;
     if (reset) state <= 0.0;
-    else state <= state + dt * (i_in - g * state) / c;
+    else state <= next < low ? low : (next > high ? high : next);
   end
 
   assign v = state;

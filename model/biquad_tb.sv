@@ -100,6 +100,10 @@ module biquad_tb;
     check("gmr.tau", dut.gmr.tau); check("gma.tau", dut.gma.tau); check("gmb.tau", dut.gmb.tau);
     check("int1a.tau", dut.int1a.tau); check("int1b.tau", dut.int1b.tau); check("int2a.tau", dut.int2a.tau);
     check("int2b.tau", dut.int2b.tau);
+    if (!(dut.hp.low < 0.0 && dut.hp.high > 0.0 && dut.bpn.low < 0.0 && dut.bpn.high > 0.0 &&
+          dut.op1.low < 0.0 && dut.op1.high > 0.0 && dut.op2.low < 0.0 && dut.op2.high > 0.0 &&
+          dut.hp.high < 1.0e3 && dut.bpn.high < 1.0e3))
+      fail("a rail is missing or on the wrong side");
     if (dut.gmr.points < 8 || dut.gma.points < 8 || dut.gmb.points < 8 || dut.int1a.points < 8 ||
         dut.int1b.points < 8 || dut.int2a.points < 8 || dut.int2b.points < 8)
       fail("a large-signal curve is missing");
@@ -249,7 +253,7 @@ module biquad_tb;
 
   // THD at lp, harmonics 2 to 9, over the last period after at least two periods and the settling time
   task automatic thd(input real frequency, input real amp);
-    real w, t, phase, c[10], s[10], harmonics, fundamental;
+    real w, t, phase, c[10], s[10], harmonics, fundamental, hp_min, hp_max;
     int settle, window;
     frequency = snap(frequency, 1);
     w = 2.0 * Pi * frequency;
@@ -261,10 +265,14 @@ module biquad_tb;
       s[k] = 0.0;
     end
     restart();
+    hp_min = 0.0;
+    hp_max = 0.0;
     for (int n = 0; n < settle + window; n++) begin
       t = n * dt;
       iin = amp * $sin(w * t);
       @(posedge clk);
+      if (dut.v_hp < hp_min) hp_min = dut.v_hp;
+      if (dut.v_hp > hp_max) hp_max = dut.v_hp;
       if (n >= settle) begin
         for (int k = 1; k < 10; k++) begin
           phase = k * w * t;
@@ -278,6 +286,8 @@ module biquad_tb;
     fundamental = $sqrt(c[1] * c[1] + s[1] * s[1]);
     $display("lp_peak_ua = %.5f", 2.0 * fundamental / window * 1e6);
     $display("thd_pct = %.5f", 100.0 * $sqrt(harmonics) / fundamental);
+    $display("hp_min_v = %.5f", hp_min);
+    $display("hp_max_v = %.5f", hp_max);
   endtask
 
   initial begin

@@ -165,7 +165,8 @@ def synthetic(b=3.1e5):
     line = [(index - 150) * model.SWEEP_STEP for index in range(301)]
     parameters = {"otas": otas, "curves": {name: {"vmin": line[0], "step": model.SWEEP_STEP, "values": line} for name in otas},
                   "hp": {"g": 1e-12, "c": 50e-15}, "bp": {"g": 1e-12, "c": 50e-15}, "ref": {"g": 1e-6, "c": 1e-9},
-                  "x1": {"g": 0.0, "c": 1e-18}, "x2": {"g": 0.0, "c": 1e-18}, "codes": {}}
+                  "x1": {"g": 0.0, "c": 1e-18}, "x2": {"g": 0.0, "c": 1e-18}, "codes": {},
+                  "rails": {"vdd": 1.2, "vcm": 0.72, "vcm_ref": 0.72}}
     for code in model.CODES:
         scale = b * (1 + 0.05 * (code - model.NOMINAL))
         opamp = {"b": scale, "a0": 1e6, "tau_z": 1e-12, "tau_p": 2e-12, "slew": 1e3}
@@ -217,6 +218,29 @@ def test_icarus_model_fails_on_a_missing_or_garbled_parameter(tmp_path):
         model.run_model(tmp_path, program, tmp_path / "garbled.txt", "f0")
     with pytest.raises(ValueError):
         model.run_model(tmp_path, program, tmp_path / "p.txt", "nomode")
+
+
+def test_icarus_model_holds_the_summing_node_between_the_rails(tmp_path):
+    # 20 uA into an OTA that carries 3 uA at most: the hp node rises until it meets a rail
+    parameters = synthetic()
+    parameters["curves"] = {name: {**shape, "values": [max(-0.3, min(0.3, value)) for value in shape["values"]]}
+                            for name, shape in parameters["curves"].items()}
+    program = model.compile_model(tmp_path)
+    for vcm in (0.3, 0.9):
+        parameters["rails"] = {"vdd": 1.2, "vcm": vcm, "vcm_ref": 0.72}
+        model.parameter_file(parameters, model.NOMINAL, tmp_path / "p.txt", dt=2e-9)
+        found = model.run_model(tmp_path, program, tmp_path / "p.txt", "thd", "+freq=20000", "+amp=20e-6")
+        assert found["hp_min_v"] == pytest.approx(-vcm, rel=1e-3)
+        assert found["hp_max_v"] == pytest.approx(1.2 - vcm, rel=1e-3)
+
+
+def test_icarus_model_fails_on_a_rail_on_the_wrong_side(tmp_path):
+    parameters = synthetic()
+    parameters["rails"] = {"vdd": 1.2, "vcm": -0.1, "vcm_ref": 0.72}
+    program = model.compile_model(tmp_path)
+    model.parameter_file(parameters, model.NOMINAL, tmp_path / "p.txt", dt=2e-9)
+    with pytest.raises(ValueError):
+        model.run_model(tmp_path, program, tmp_path / "p.txt", "f0")
 
 
 def test_budget_splits_f0_into_its_factors():
