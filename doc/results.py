@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+"""Results table of a finished sign-off run: each row's worst figure at each corner, with the supply or the
+sample spread that it comes from. Writes the reStructuredText table that the datasheet includes, or Markdown."""
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow", "fast")
+# benches that simulate the schematic cells themselves, and the model's; every other bench runs the extracted core
+SOURCES = {"opamp_loop": "schematic", "ota_loop": "schematic", "integrator_phase": "schematic",
+           "supply_share": "schematic", "dac_sweep": "schematic", "model": "model"}
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    path = ROOT / config if not Path(config).is_absolute() else Path(config)
+    data = tomllib.loads(path.read_text())
+    rows = []
+    for included in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
+        rows += rows_of(included)
+    return rows + data.get("spec", [])
+
+
+def values(path):
+    """{row: [(where, value)]} from a run's spec/values.csv; a missing file, column or number fails."""
+    found = {}
+    with open(path, newline="") as file:
+        reader = csv.DictReader(file)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: not a values table")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}: {line['row']} at {line['where']} has no number")
+            if not math.isfinite(value):
+                raise ValueError(f"{path}: {line['row']} at {line['where']} is {value}")
+            found.setdefault(line["row"], []).append((line["where"], value))
+    return found
+
+
+def margin(row, value):
+    """How far the value lies inside the row's limits; negative outside, infinite for a row with none."""
+    room = math.inf
+    if "min" in row:
+        room = min(room, value - row["min"])
+    if "max" in row:
+        room = min(room, row["max"] - value)
+    return room
+
+
+def worst(row, points):
+    """The (where, value) with the least margin; with no limit, None."""
+    if "min" not in row and "max" not in row:
+        return None
+    return min(points, key=lambda point: margin(row, point[1]))
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def cell(row, points):
+    """One corner's entry: the worst supply point, the spread of the samples, or the single value."""
+    if not points:
+        return ""
+    samples = [value for where, value in points if " sample " in where]
+    if samples:
+        return f"{number(min(samples))} to {number(max(samples))} ({len(samples)} samples)"
+    chosen = worst(row, points)
+    if chosen is None:
+        if len(points) == 1:
+            return number(points[0][1])
+        return f"{number(min(value for _, value in points))} to {number(max(value for _, value in points))}"
+    where, value = chosen
+    supply = where.split("vdd=")[1] if "vdd=" in where else None
+    return f"{number(value)} at {supply} V" if supply and len(points) > 1 else number(value)
+
+
+def limit(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    return "reported"
+
+
+def status(row, points):
+    if "min" not in row and "max" not in row:
+        return "reported"
+    met = all(margin(row, value) >= 0 for _, value in points)
+    if row.get("stretch"):
+        return "met (stretch)" if met else "unmet (stretch)"
+    return "met" if met else "missed"
+
+
+def table(configs, path):
+    """[(name, limit, tt, slow, fast, source, status)] for every row that the run printed."""
+    found = values(path)
+    lines = []
+    for config in configs:
+        for row in rows_of(config):
+            if row["name"] not in found:
+                continue
+            points = found[row["name"]]
+            corners = [cell(row, [(where, value) for where, value in points if where.split()[0] == corner])
+                       for corner in CORNERS]
+            source = SOURCES.get(row["figure"].split(".")[0], "extracted")
+            lines.append((row["name"], limit(row), *corners, source, status(row, points)))
+    if not lines:
+        raise ValueError(f"{path}: no row of {', '.join(configs)}")
+    return lines
+
+
+HEAD = ("Row", "Limit", "tt", "slow", "fast", "Source", "Status")
+
+
+def markdown(lines):
+    text = ["| " + " | ".join(HEAD) + " |", "|" + "---|" * len(HEAD)]
+    return "\n".join(text + ["| " + " | ".join(line) + " |" for line in lines]) + "\n"
+
+
+def restructured(lines, command):
+    text = [f".. generated by doc/results.py from {command}; do not edit", "", ".. list-table::", "   :header-rows: 1", ""]
+    for line in [HEAD, *lines]:
+        text.append(f"   * - {line[0]}")
+        text += [f"     - {entry}" for entry in line[1:]]
+    return "\n".join(text) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", help="spec/values.csv of a finished run")
+    parser.add_argument("--config", action="append", default=[], help="configuration whose rows to list, in order")
+    parser.add_argument("--command", default="", help="the run's command line, named in the generated table")
+    parser.add_argument("--markdown", action="store_true")
+    parser.add_argument("--out")
+    arguments = parser.parse_args(argv)
+    try:
+        lines = table(arguments.config or ["signoff/biquad.toml"], arguments.values)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    text = markdown(lines) if arguments.markdown else restructured(lines, arguments.command)
+    if arguments.out:
+        Path(arguments.out).write_text(text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
