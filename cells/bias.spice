@@ -3,10 +3,16 @@
 
 * beta multiplier, 0.5 uA a branch
 XM1 vbn vbn vss vss sg13_lv_nmos w=16u l=8u ng=2     ; weak inversion, gm/Id near 25 at 0.5 uA
-XM2 vbp vbn src vss sg13_lv_nmos w=128u l=8u ng=16   ; K = 8, 69 mV across R; the large pair keeps the reference sigma near 0.5%
-XR1 src vss vss rppd w=0.5u l=272u                   ; 141 kohm, centres ib_dac on 0.25 uA at tt
+XM2 drain vbn src vss sg13_lv_nmos w=128u l=8u ng=16 ; K = 8, 64 mV across R; the large pair keeps the reference sigma near 0.5%
+XM2C vbp vcn drain vss sg13_lv_nmos w=8u l=4u ng=1   ; cascode: with its drain on vbp, XM2 moved the reference by 5% over 1.08 to 1.32 V
+XR1 src vss vss rppd w=0.5u l=251u                   ; 130 kohm, centres ib_dac on 0.25 uA at tt
 XM3 vbp vbp vdd vdd sg13_lv_pmos w=2u l=20u ng=4     ; 0.125 uA a finger, gm/Id near 6 for matching
 XM4 vbn vbp vdd vdd sg13_lv_pmos w=2u l=20u ng=4
+
+* cascode bias
+* vbp sits only 0.41 V up at slow and 1.08 V, which leaves XM2 and XM2C about 0.15 V over saturation to share.
+XMK1 vcn vbp vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1  ; 0.125 uA
+XMK2 vcn vcn vss vss sg13_lv_nmos w=0.15u l=13u ng=1 ; narrow diode, its Vgs falls less than XM2C's from slow to fast: 66 and 78 mV of the share at slow, 1.08 V, and 45 and 32 mV at fast
 
 * start-up
 XMS1 sense vbn vss vss sg13_lv_nmos w=8u l=8u ng=1   ; sinks 0.25 uA once the loop runs, four times the pull-up
@@ -96,6 +102,8 @@ XMSP tap bypass_n vcm vdd sg13_lv_pmos w=8u l=1u ng=2
 Cw1 vbn vss 5f
 Cw2 vbp vss 10f
 Cw3 src vss 3f
+Cw14 drain vss 3f
+Cw15 vcn vss 2f
 Cw4 sense vss 2f
 Cw5 stack vss 1f
 Cw6 follow vss 2f
