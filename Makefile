@@ -34,7 +34,7 @@ pending:
 	@cat signoff/pending
 
 # crossings of the specification's ranges, outside CI, extracted core; the summary is committed as crossings/results.txt
-CROSS_BENCHES := biquad_ac trim biquad_thd biquad_noise bias_startup opamp_loop ota_loop integrator_phase buffer_loop bias_loop
+CROSS_BENCHES := biquad_ac trim trim_hold tail_current biquad_thd biquad_noise bias_startup opamp_loop ota_loop integrator_phase buffer_loop bias_loop
 CROSS_CORNERS := fast_low,slow_high,ss_bcs,ff_wcs,ss_hot,ff_cold
 
 .PHONY: crossings
