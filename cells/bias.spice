@@ -40,9 +40,9 @@ XRC7 r6 vss vss rppd w=0.5u l=226u
 * Place ib_gma and ib_gmb common-centroid: their ratio sets Q.
 XMO1 ib_gmr vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2 ; 0.25 uA PTAT/R, 20 um2 for 0.6% sigma
 XMO2 ib_gma vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2
-XMO3 ib_gmb vbp vdd vdd sg13_lv_pmos w=2.2u l=20u ng=2 ; 1.8 times the gma tail in all; gm grows as the root in strong inversion, so Q centres on 1 at tt, extracted
-XMO4 ib_ota1 vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2
-XMO5 ib_ota2 vbp vdd vdd sg13_lv_pmos w=1.9u l=20u ng=2 ; 1.43 times the other tails: int2 carries the 1 uA peak to lp, and its tail needs room at slow
+XMO3 ib_gmb vbp vdd vdd sg13_lv_pmos w=1.95u l=20u ng=2 ; 1.46 times the gma tail in all; gm grows as the root in strong inversion, so Q centres on 1 at tt, extracted
+XMO4 ib_ota1 vbp vdd vdd sg13_lv_pmos w=1.21u l=20u ng=2 ; 1.15 times the gmr tail: faster mirrors keep int1's excess phase under 5 deg at ff, 85 C, 1.08 V
+XMO5 ib_ota2 vbp vdd vdd sg13_lv_pmos w=1.76u l=20u ng=2 ; 1.43 times the gmr tail in all: int2 carries the 1 uA peak to lp
 XMC5 ib_gmr vbp_vgs vdd vdd sg13_lv_pmos w=1u l=20u ng=1 ; 0.125 uA Vgs/R
 XMC6 ib_gma vbp_vgs vdd vdd sg13_lv_pmos w=1u l=20u ng=1
 XMC7 ib_gmb vbp_vgs vdd vdd sg13_lv_pmos w=1u l=20u ng=1
