@@ -206,3 +206,112 @@ Findings on the plan for the repairs and the layout
      - serious
      - A gating row, met before the core was drawn and again with its wiring.
      - `excess_phase`.
+
+Findings on the drawn core and the supply range
+-----------------------------------------------
+
+The drawn core was run again across the specification's supply range at every corner, its supply current split by block, supply ripple driven, and the layout read shape by shape. Figures in the last column come from `signoff run signoff/biquad.toml` on the redrawn, extracted core unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DC-1
+     - f0 at a fixed code followed the supply by about 48% a volt, because the op-amp tails rose 9.2% from 1.08 to 1.32 V.
+     - serious
+     - Cascode on the beta multiplier's XM2 and on each DAC tail, the sinks held at the reference diode's Vds.
+     - `tail_current` and the tail_hold row: at most 0.31% of drift. The f0_trim_hold row still misses at fast (52.97 kHz) and is in `signoff/pending`: the integrators' own supply term and the temperature term at fast remain.
+   * - DC-2
+     - THD 1.12% at ff, 85 C and 1.08 V.
+     - serious
+     - Output OTAs with 5:3 PMOS mirrors at W/L 3 and an unequal input pair that lifts the tail node.
+     - thd row at every corner and supply end: at most 0.54%. The 200-sample `make thd-offsets` has not been rerun with these sizes.
+   * - DC-3
+     - Supply ripple reached lp at 2.9 uA/V near f0.
+     - serious
+     - Not repaired yet: both the vcm_ref filter and the op-amp output stage need referring to vss (doc/failures.rst).
+     - psr row, 3.3 uA/V at tt, in `signoff/pending`; psr_stretch.
+   * - DC-4
+     - Each Miller plate's edge crossed gma's and gmr's mirror rows and pairs, and gmb was uncovered.
+     - serious
+     - Each plate covers its op-amp and output OTA whole and nothing else, and the next instance sits below its edge.
+     - layout/core.py fails the drawing on a plate edge within 2 um of any instance's active area or on unequal cover within a ratio pair (gma:gmb, gmr:gma, the two output OTAs, the two op-amps).
+   * - DC-5
+     - gma and gmb were two instances 59 um apart.
+     - moderate
+     - One drawn block: pairs side by side, tails common-centroid over two rows, diodes at the centres.
+     - q_mismatch row (30 samples at tt); `make gds` draws it and LVS matches it.
+   * - DC-6
+     - PMOS gates 0.65 um from an NWell edge.
+     - moderate
+     - NWell 1 um past every PMOS active on every side.
+     - The rule in layout/core.py (WELL_MARGIN); DRC.
+   * - DC-7
+     - Output trunks beside bias trunks (about 11 fF), vcm beside vdd (147 fF).
+     - moderate
+     - vss trunks between each OTA's output and bias trunks and on both sides of every input trunk, no bias track beside an OTA signal track, vss on both sides of every signal track in the channels and gutters.
+     - The extracted couplings below.
+   * - DC-8
+     - Nothing printed the supply current by block.
+     - moderate
+     - `supply_share`, each block on its own source.
+     - The reported supply_share row and the datasheet's table.
+   * - DC-9
+     - The trim search ran all 16 codes; CI would triple its trims.
+     - moderate
+     - Bisection from code 7, then the neighbour, in one ngspice session: four or five codes.
+     - tests/test_trim.py (known f0 curves, at most six codes); `.ci/run` prints wall and CPU time.
+   * - DC-10
+     - No room above full scale at slow.
+     - moderate
+     - The output OTA repair of DC-2.
+     - thd_headroom stretch row at every corner and supply end.
+   * - DC-11
+     - The model's amplitude sweep read 66.5% at 2.5 uA at slow, above its 3 uA point.
+     - moderate
+     - Traced to the model's summing nodes running to -5.7 and +6.6 V; nodes and op-amp outputs are now held between the rails. The transistors themselves read 13.3, 25.3 and 21.2% at 2, 2.5 and 3 uA.
+     - tests/test_model.py (the rails); `make model-sweeps` has the 2.5 uA transistor point, not rerun this time.
+   * - SR-1
+     - With the supply term in, the code step and drift leave a trimmed die near 52.4 kHz at 1.32 V.
+     - serious
+     - DAC base of 19 units (coarsest step 5.3%), tails held.
+     - f0_trim_hold (in `signoff/pending` at fast) and f0_trimmed_mismatch (30 samples at slow and fast).
+   * - SR-2
+     - vcm_ref and the op-amp outputs both carry vdd ripple and partly cancel.
+     - serious
+     - As DC-3, not repaired yet.
+     - psr and psr_stretch rows; the bench prints each op-amp output's ripple against vcm_ref.
+   * - SR-3
+     - pd release with the vcm filter bypass open.
+     - serious
+     - Belongs to the power-down work, not built yet.
+     - The pd rows, when built.
+   * - SR-4
+     - Keeping MIM off every matched device would take the core to about 80,000 um2.
+     - serious
+     - Equal cover per ratio pair and the gma/gmb block: 51,848 um2.
+     - area row in signoff/core.toml; layout/core.py prints the area.
+   * - SR-5
+     - Circuit faults aimed at cells that will be drawn.
+     - serious
+     - Belongs to drawing the other blocks, not built yet.
+     - `faults` in every configuration, when built.
+
+Largest extracted couplings after the redraw (`signoff run signoff/core.toml`, read from its extracted netlist), leaving out vss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Couplings
+   * - iin
+     - vdd 34.6 fF, xint2_vo 6.1 fF, xint1_vo 6.0 fF, vcm 3.1 fF
+   * - bp_node
+     - vdd 21.7 fF, xint2_vo 6.6 fF, xint1_vo 6.1 fF, vcm 2.8 fF
+   * - vcm
+     - xint1_vo 6.1 fF, xint2_vo 5.9 fF, iin 3.1 fF, bp_node 2.8 fF

@@ -176,3 +176,45 @@ The model's first parameter deck swept each OTA's input from -0.6 to 0.6 V in th
 The model's summing nodes ran past the rails
 --------------------------------------------
 The model's amplitude sweep at the slow corner read 66.5% at 2.5 uA, above its own 12.8% at 2 uA and 18.8% at 3 uA. A trace of the model's nodes at that point showed hp running to -5.7 V and +6.6 V, far outside the 0 to 1.08 V supply. Once the OTAs that hold hp saturate, the model's node integrated freely, because neither the summing nodes nor the op-amp outputs had a limit, and the overdriven op-amps then wound up. The summing nodes and the op-amp outputs are now held between the rails, from the vdd, vcm and vcm_ref of the same run. With that, the model reads 27.0% at 2.5 uA against 25.3% for the transistors (one-off ngspice run of the `model_thd` transistor deck at slow, 5 kHz, 2.5 uA, on the drawn core before the supply-range repairs). The transistors themselves read 13.3%, 25.3% and 21.2% at 2, 2.5 and 3 uA, so the sweep is not monotonic there on either. The 2.5 uA point is now one of the transistor points of `make model-sweeps`.
+
+The supply range
+================
+
+The reference followed the supply through one drain
+----------------------------------------------------
+At a fixed code the op-amp tails rose 9.2% from 1.08 to 1.32 V at tt, and f0 with them. Holding the drains of the beta multiplier one at a time showed that XM2, whose drain sat on vbp and so moved one to one with vdd, made almost all of the reference's 5.4%; the PMOS mirrors added about 0.15%. A cascode (XM2C) now holds XM2's drain. Its gate comes from a narrow diode (XMK2, 0.15/13 um), because a wide or strong-inversion diode left XM2C with no room above saturation at fast and 1.08 V while slow was fine. The reference now moves 0.18 to 0.24% over the supply range.
+
+Bare DAC sinks on the op-amp tail node
+--------------------------------------
+The op-amp tail node follows vcm = 0.6 vdd, and the 1/20 um DAC sinks on it moved about 40% a volt with it. They also ran 12% above their nominal ratio, because their drains sat near 0.53 V against the reference diode's 0.19 V. Each tail now has a cascode biased by a diode stacked on the mirror, so the sinks sit at the mirror's own Vds and the ratio is exact. The LSB then had to be re-centred: the reference is 16 units and the base 19. `tail_current` reads at most 0.31% of drift at any corner (sign-off run, schematic DAC and bias, extracted core).
+
+The tail bench's own settling check at slow
+-------------------------------------------
+The first `tail_current` bench read the current too early at slow, where the vcm filter's bypass timer reaches vdd only near 400 us and nudges vbp by about 30 uV as its charging device enters triode. The transient is now 600 us long and the current is taken over its last 60 us.
+
+THD at 1.08 V, second attempt
+-----------------------------
+The output OTAs' PMOS mirrors are now 5:3 at W/L 3 (15/5 and 9/5 um), for a lower Vsg that leaves the input device and outb their headroom on the lp peaks at 1.08 V. The input pair is now unequal: the op-amp-side device is 1/10 um, the W/L of the `ota` pair with a small gate on the op-amp output, and the vcm_ref side 6/40 um, 1.5 times its W/L. The stronger device on vcm_ref lifts the tail node, so the tail stays saturated at 1.08 V, and the op-amp output settles about 80 mV above vcm_ref instead, which the filter loop absorbs; the even-order distortion of the unequal pair also partly cancels that of the tail at the negative peaks. The output ratio is 0.6 rather than 2/3, because the unequal pair has about 1.1 times the gm of an equal one. int1's output tail is now 1.15 times the gmr tail, whose faster mirrors keep int1's excess phase under 5 degrees at fast with 1.08 V, and the gmb tail ratio fell from 1.8 to 1.46 to re-centre Q. THD is at most 0.54% over every corner and supply end, and the excess phase at fast with 1.08 V fell from 5.6 to 4.8 degrees (signoff sim of biquad_thd and integrator_phase at every corner and supply end, extracted core for THD, schematic cells for the phase). The 200-sample run at fast with 1.08 V has not been rerun with these sizes.
+
+Supply rejection, first attempt
+-------------------------------
+The `psr` bench reads 3.2 to 3.3 uA/V at tt, worst near 200 kHz, against 0.32 uA/V. Both paths of the review are there: vcm_ref follows 0.6 vdd through its split filter capacitors, and each op-amp output follows vdd through its PMOS second stage, whose Miller capacitor turns it into a diode to vdd above the dominant pole. The bench prints the op-amp outputs' ripple against vcm_ref: 0.36 to 0.62 of the vdd ripple from 20 kHz to 1 MHz, against about 3% needed. Moving only the filter capacitance to vss would raise lp, because today the two ripples partly cancel. The repair needs both: an op-amp whose output stage is referred to vss (an NMOS output device with its compensation taken from a node that does not follow vdd) and the filter capacitance on vss. A first op-amp of that kind, with a regulated common-gate stage between the first stage and the NMOS output, was simulated on its schematic but is not drawn and not in the design, so the row stays open.
+
+The trim hold at the fast corner
+--------------------------------
+With the tails held, f0 at a fixed code still moves about ±1.3% over the supply at tt and 4% at fast, because the excess phase of each integrator grows at 1.08 V; with every bias output and both tails replaced by fixed currents the core alone moves f0 by -1.1% and +1.1% at tt. At fast, f0 also rises 3.2% from 27 to 85 C with bcs resistors. A die trimmed at 1.2 V and 27 C to 50.6 kHz then reads up to 53.0 kHz at 85 C and 1.32 V. This is the first attempt at the row; the supply term inside the integrators and the temperature term at fast both need their own repair.
+
+The redrawn core
+================
+
+Miller plates over matched devices
+----------------------------------
+Each op-amp's 2 x 2 Miller array hung 82 um below the op-amp rows, across the whole output OTA and the top of the resistor-connected OTA below it. The plate is now placed from the op-amp rows down, the op-amp and output OTA rows stand 2.6 um in from its left edge, and the instance after it moves below the plate's lower edge in whole pairs of channel levels. layout/core.py fails the drawing if any instance's active area is partly covered or lies within 2 um of a plate edge, or if the two of a ratio pair see different cover.
+
+The top plate's tab near a MIM gap
+----------------------------------
+Reordering the op-amp's trunks moved the top plate's trunk over the 1.2 um gap between two MIM units, and DRC reported MIM.e (TopMetal1 off the MIM must keep 0.6 um from it). The tab now comes down over the middle of the nearest unit, joined to the trunk by a TopMetal1 strip above the plate. The strip first sat 0.85 um above the TopMetal1 sheet and failed TM1.b; it now keeps 1.64 um.
+
+gma and gmb stacked 59 um apart
+-------------------------------
+gma and gmb were two `ota` instances in a column, their tails far apart. They are now one drawn block: the four pair devices side by side (a1 b1 b2 a2 between dummies), both tails over two rows with each half interleaved with the other OTA's and each diode at its row's centre, and the mirrors of each beside the other's. Netgen flattens the block and LVS matches it against the two `ota` instances of the schematic. The block is about 60 um tall where the two OTAs took 110 um, which pays for moving the OTAs out from under the plates: the core is 51,848 um2 against 56,176 um2 before.
