@@ -51,6 +51,8 @@ CURVES = {
 }
 SWEEP_V = 0.6
 SWEEP_STEP = 0.004
+# the dual OTA that each op-amp drives, and the sweep of its input: its unequal pair balances off zero input
+BALANCE = {"op1": ("int1a", "vd1"), "op2": ("int2a", "vd2")}
 
 # frequencies of the op-amp fit, as indices into FREQUENCIES: A0 at the lowest, B well below f0, the zero and pole near f0
 LOW, MID = 0, 8
@@ -95,18 +97,20 @@ def echo_complex(prefix, name, expression):
     return [f"let z = {expression}", "let zr = real(z)", "let zi = imag(z)", f'echo "{prefix} {name} $&zr $&zi"']
 
 
-def prologue(title, header, netlist, caps, parts):
+def prologue(title, header, netlist, caps, parts, balance):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / 'cells' / name}.spice" for name in ("opamp", "ota", "ota_dual")]
     lines += [f".include {ROOT / 'benches/lib' / part}" for part in ("model_rig.inc", *parts)]
     lines += [f".param {WIRING[net]}={value:.4e}" for net, value in caps.items()]
+    # each dual OTA's input where its outputs balance, against vcm_ref
+    lines += [f".param vbal{number}={balance[f'op{number}']:.6e}" for number in (1, 2)]
     return lines
 
 
-def blocks_deck(header, netlist, caps):
+def blocks_deck(header, netlist, caps, balance):
     """OTAs, summing nodes, int1 and int2 at code 7: complex values at every octave."""
     parts = ("model_opamps.inc", "model_otas.inc", "model_nodes.inc")
-    lines = prologue("model parameters: OTAs and nodes", header, netlist, caps, parts)
+    lines = prologue("model parameters: OTAs and nodes", header, netlist, caps, parts, balance)
     lines += [".control", "op", f"ac oct 1 {FREQUENCIES[0]:.6g} {FREQUENCIES[-1]:.6g}"]
     for index, frequency in enumerate(FREQUENCIES):
         for name, expression in QUANTITIES.items():
@@ -118,7 +122,8 @@ def blocks_deck(header, netlist, caps):
 def curves_deck(header, netlist, caps):
     """Each OTA's output current against its differential input, in a deck of the OTAs alone, so that no op-amp
     loop of the node circuits has to follow the sweep."""
-    lines = prologue("model parameters: OTA curves", header, netlist, caps, ("model_opamps.inc", "model_otas.inc"))
+    unbalanced = {name: 0.0 for name in BALANCE}
+    lines = prologue("model parameters: OTA curves", header, netlist, caps, ("model_opamps.inc", "model_otas.inc"), unbalanced)
     lines.append(".control")
     for source in dict.fromkeys(source for source, _, _ in CURVES.values()):
         currents = [current for swept, current, _ in CURVES.values() if swept == source]
@@ -127,9 +132,9 @@ def curves_deck(header, netlist, caps):
     return "\n".join(lines) + "\n"
 
 
-def codes_deck(header, netlist, caps, vdd, codes=CODES):
-    """Both op-amps at every trim code, from the lowest octave to four times f0."""
-    lines = prologue("model parameters: op-amps at every code", header, netlist, caps, ("model_opamps.inc",))
+def codes_deck(header, netlist, caps, vdd, balance, codes=CODES):
+    """Both op-amps at every trim code, from the lowest octave to four times f0, each output where its OTA balances."""
+    lines = prologue("model parameters: op-amps at every code", header, netlist, caps, ("model_opamps.inc",), balance)
     lines.append(".control")
     for code in codes:
         lines += trim.pins(code, vdd)
@@ -141,9 +146,9 @@ def codes_deck(header, netlist, caps, vdd, codes=CODES):
     return "\n".join(lines) + "\n"
 
 
-def slew_deck(header, netlist, caps):
+def slew_deck(header, netlist, caps, balance):
     """Both op-amps as followers: the output's rate between 20% and 80% of a 0.2 V step."""
-    lines = prologue("model parameters: slew rates", header, netlist, caps, ("model_slew.inc",))
+    lines = prologue("model parameters: slew rates", header, netlist, caps, ("model_slew.inc",), balance)
     lines += [".control", "tran 10n 30u"]
     low, high = 0.2 * SLEW_STEP, 0.8 * SLEW_STEP
     for number in (1, 2):
@@ -274,8 +279,8 @@ def fit_node(admittance, resistor=None):
     return {"g": rest.real, "c": c}
 
 
-def curve(path, column, sign):
-    """The output current against v(inp) - v(inn), normalised to a unit slope at zero (volts)."""
+def sweep(path, column, sign):
+    """(v(inp) - v(inn), output current) rows of one column of a curves run, in rising order."""
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         fields = line.split()
@@ -289,13 +294,40 @@ def curve(path, column, sign):
     count = round(2 * SWEEP_V / SWEEP_STEP) + 1
     if len(rows) != count:
         raise ValueError(f"{path}: {len(rows)} points, not {count}")
-    middle = count // 2
-    if abs(rows[middle][0]) > SWEEP_STEP / 100:
+    if abs(rows[count // 2][0]) > SWEEP_STEP / 100:
         raise ValueError(f"{path}: the sweep does not pass through zero")
-    slope = (rows[middle + 1][1] - rows[middle - 1][1]) / (rows[middle + 1][0] - rows[middle - 1][0])
+    return rows
+
+
+def balance(path, column, sign):
+    """The input (volts) at which the output current crosses zero rising, the crossing nearest zero input."""
+    rows = sweep(path, column, sign)
+    crossings = []
+    for (v0, i0), (v1, i1) in zip(rows, rows[1:]):
+        if i0 <= 0 < i1 or i0 < 0 <= i1:
+            crossings.append(v0 - i0 * (v1 - v0) / (i1 - i0))
+    if not crossings:
+        raise ValueError(f"{path}: the output current does not cross zero rising")
+    return min(crossings, key=abs)
+
+
+def curve(path, column, sign, centre=0.0):
+    """The output current against v(inp) - v(inn), taken from centre and normalised to a unit slope there (volts)."""
+    rows = sweep(path, column, sign)
+    position = (centre - rows[0][0]) / SWEEP_STEP
+    below = math.floor(position + 1e-9)
+    if not 1 <= below <= len(rows) - 3:
+        raise ValueError(f"{path}: centre {centre:.4g} V lies too near the end of the sweep")
+    fraction = position - below if position - below > 1e-6 else 0.0
+
+    def slope_at(k):
+        return (rows[k + 1][1] - rows[k - 1][1]) / (rows[k + 1][0] - rows[k - 1][0])
+
+    level = rows[below][1] + fraction * (rows[below + 1][1] - rows[below][1])
+    slope = slope_at(below) + fraction * (slope_at(below + 1) - slope_at(below)) if fraction else slope_at(below)
     if not slope > 0:
-        raise ValueError(f"{path}: slope {slope:.4g} at zero")
-    return {"vmin": rows[0][0], "step": SWEEP_STEP, "values": [(current - rows[middle][1]) / slope for _, current in rows]}
+        raise ValueError(f"{path}: slope {slope:.4g} at {centre:.4g} V")
+    return {"vmin": rows[0][0] - centre, "step": SWEEP_STEP, "values": [(current - level) / slope for _, current in rows]}
 
 
 def complete(found, keys, what):
@@ -307,20 +339,29 @@ def complete(found, keys, what):
 def measure(folder, header, netlist, vdd, codes_run=CODES):
     """Every block parameter at this corner, from four ngspice runs in folder; the op-amps at the codes given."""
     caps = wiring(netlist)
-    points, _ = read_points(trim.simulate(folder, "model_blocks", blocks_deck(header, netlist, caps)))
-    complete(points, [(frequency, name) for frequency in FREQUENCIES for name in QUANTITIES], "blocks run")
     trim.simulate(folder, "model_curves", curves_deck(header, netlist, caps))
-    _, codes = read_points(trim.simulate(folder, "model_codes", codes_deck(header, netlist, caps, vdd, codes_run)))
-    slews = figures(trim.simulate(folder, "model_slew", slew_deck(header, netlist, caps)))
-    complete(slews, ["op1_slew", "op2_slew", "y_ref_re", "y_ref_im", "vcm_v", "vcm_ref_v"], "slew and vcm_ref run")
-
-    parameters = {"wiring": caps, "otas": {}, "curves": {}, "codes": {},
-                  "rails": {"vdd": vdd, "vcm": slews["vcm_v"], "vcm_ref": slews["vcm_ref_v"]}}
-    for name in OTAS:
-        parameters["otas"][name] = fit_ota(points[(F0_HZ, name)])
+    columns = {}
     for name, (source, current, sign) in CURVES.items():
         column = [other for swept, other, _ in CURVES.values() if swept == source].index(current)
-        parameters["curves"][name] = curve(folder / f"curve_{source}.txt", column, sign)
+        columns[name] = (folder / f"curve_{source}.txt", column, sign)
+    balanced = {opamp: balance(*columns[ota]) for opamp, (ota, _) in BALANCE.items()}
+    points, _ = read_points(trim.simulate(folder, "model_blocks", blocks_deck(header, netlist, caps, balanced)))
+    complete(points, [(frequency, name) for frequency in FREQUENCIES for name in QUANTITIES], "blocks run")
+    codes_text = codes_deck(header, netlist, caps, vdd, balanced, codes_run)
+    _, codes = read_points(trim.simulate(folder, "model_codes", codes_text))
+    slews = figures(trim.simulate(folder, "model_slew", slew_deck(header, netlist, caps, balanced)))
+    complete(slews, ["op1_slew", "op2_slew", "y_ref_re", "y_ref_im", "vcm_v", "vcm_ref_v"], "slew and vcm_ref run")
+
+    # each op-amp output rests where its OTA balances, above vcm_ref
+    rails = {"vdd": vdd, "vcm": slews["vcm_v"], "vcm_ref": slews["vcm_ref_v"]}
+    rails.update({opamp: slews["vcm_ref_v"] + offset for opamp, offset in balanced.items()})
+    parameters = {"wiring": caps, "otas": {}, "curves": {}, "codes": {}, "balance": balanced, "rails": rails}
+    for name in OTAS:
+        parameters["otas"][name] = fit_ota(points[(F0_HZ, name)])
+    centres = {ota: balanced[opamp] for opamp, (ota, _) in BALANCE.items()}
+    centres.update({"int1b": balanced["op1"], "int2b": balanced["op2"]})
+    for name in CURVES:
+        parameters["curves"][name] = curve(*columns[name], centre=centres.get(name, 0.0))
     parameters["hp"] = fit_node(points[(F0_HZ, "y_hp")], parameters["otas"]["gmr"])
     parameters["bp"] = fit_node(points[(F0_HZ, "y_bp")], parameters["otas"]["gma"])
     parameters["ref"] = fit_node(complex(slews["y_ref_re"], slews["y_ref_im"]))
@@ -338,12 +379,12 @@ def measure(folder, header, netlist, vdd, codes_run=CODES):
     return parameters
 
 
-def loaded_opamps(folder, header, netlist, vdd, load, code=NOMINAL):
+def loaded_opamps(folder, header, netlist, vdd, load, balanced, code=NOMINAL):
     """Both op-amps at one code with an added capacitance on each output, fitted as in measure()."""
     caps = wiring(netlist)
     for net in ("xint1_vo", "xint2_vo"):
         caps[net] += load
-    text = codes_deck(header, netlist, caps, vdd, codes=(code,))
+    text = codes_deck(header, netlist, caps, vdd, balanced, codes=(code,))
     _, codes = read_points(trim.simulate(folder, f"model_load{load * 1e12:g}pf", text))
     return fit_opamps(codes, code)
 
@@ -363,9 +404,9 @@ def parameter_file(parameters, code, path, dt=1e-9):
         lines += [f"{name}.{key} {value:.9e}" for key, value in fitted.items()]
     for node in ("hp", "bp", "ref", "x1", "x2"):
         lines += [f"{node}.{key} {value:.9e}" for key, value in parameters[node].items()]
-    # rails: the summing nodes are taken from vcm and the op-amp outputs from vcm_ref
+    # rails: the summing nodes are taken from vcm and each op-amp output from its own resting level
     rails = parameters["rails"]
-    for name, level in (("hp", "vcm"), ("bp", "vcm"), ("op1", "vcm_ref"), ("op2", "vcm_ref")):
+    for name, level in (("hp", "vcm"), ("bp", "vcm"), ("op1", "op1"), ("op2", "op2")):
         lines += [f"{name}.low {-rails[level]:.9e}", f"{name}.high {rails['vdd'] - rails[level]:.9e}"]
     for name in OTAS:
         lines += [f"{name}.{key} {value:.9e}" for key, value in parameters["otas"][name].items()]

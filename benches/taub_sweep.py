@@ -391,7 +391,7 @@ def model_points(folder, header, netlist, vdd, loads=LOADS_PF):
     try:
         parameters = model.measure(folder, header, netlist, vdd)
         for load in loads:
-            opamps = model.loaded_opamps(folder, header, netlist, vdd, load * 1e-12)
+            opamps = model.loaded_opamps(folder, header, netlist, vdd, load * 1e-12, parameters["balance"])
             f0, q = (float(value) for value in model.linear_f0_q(model.with_opamps(parameters, opamps)))
             if not (math.isfinite(f0) and math.isfinite(q) and f0 > 0 and q > 0):
                 raise SweepError(f"model at {load:g} pF: f0 {f0:g} Hz and q {q:g}")

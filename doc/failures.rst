@@ -177,6 +177,10 @@ The model's summing nodes ran past the rails
 --------------------------------------------
 The model's amplitude sweep at the slow corner read 66.5% at 2.5 uA, above its own 12.8% at 2 uA and 18.8% at 3 uA. A trace of the model's nodes at that point showed hp running to -5.7 V and +6.6 V, far outside the 0 to 1.08 V supply. Once the OTAs that hold hp saturate, the model's node integrated freely, because neither the summing nodes nor the op-amp outputs had a limit, and the overdriven op-amps then wound up. The summing nodes and the op-amp outputs are now held between the rails, from the vdd, vcm and vcm_ref of the same run. With that, the model reads 27.0% at 2.5 uA against 25.3% for the transistors (one-off ngspice run of the `model_thd` transistor deck at slow, 5 kHz, 2.5 uA, on the drawn core before the supply-range repairs). The transistors themselves read 13.3%, 25.3% and 21.2% at 2, 2.5 and 3 uA, so the sweep is not monotonic there on either. The 2.5 uA point is now one of the transistor points of `make model-sweeps`.
 
+The model fitted the unequal pair at zero input
+-----------------------------------------------
+After the integrator OTAs got their unequal input pair, model_agreement failed at every corner in the fresh-clone CI run (6.2% at fast, 8.7% at tt, 12.1% at slow), and the model's int1 gain read 9.5% below the transistors' at tt. The model bench fitted each dual OTA with its input at vcm_ref, where the unequal pair is 110 mV from balance and its outa carries -0.73 uA of standing current, with 10% less gm than at its balance. In the filter the op-amp output rests where the OTA balances. The bench now finds that input from the OTA's own DC curve, fits the OTA there, rests each op-amp output there through a level shift in its DC feedback, and centres the OTA's large-signal curve on it. The f0 error fell to 0.32% at tt, 0.34% at slow and 0.20% at fast (signoff sim of the model bench, extracted core, schematic bias, buffer and DAC).
+
 The supply range
 ================
 

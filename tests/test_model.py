@@ -77,6 +77,38 @@ def test_curve_is_normalised_and_follows_the_sign(tmp_path):
     assert other["values"][middle + 25] == pytest.approx(0.2 * math.tanh(0.1 / 0.2), rel=3e-3)
 
 
+def test_balance_finds_the_zero_crossing_off_zero(tmp_path):
+    # a pair that balances at +0.112 V and another at -0.05 V, in both sweep directions
+    write_curve(tmp_path / "c.txt", [lambda v: 1e-6 * math.tanh((v - 0.112) / 0.3), lambda v: 2e-6 * math.tanh((v + 0.05) / 0.2)])
+    assert model.balance(tmp_path / "c.txt", 0, 1) == pytest.approx(0.112, abs=2e-4)
+    assert model.balance(tmp_path / "c.txt", 1, 1) == pytest.approx(-0.05, abs=2e-4)
+    write_curve(tmp_path / "d.txt", [lambda v: 1e-6 * math.tanh((v - 0.112) / 0.3)], sign=-1)
+    assert model.balance(tmp_path / "d.txt", 0, -1) == pytest.approx(0.112, abs=2e-4)
+
+
+def test_balance_without_a_crossing_fails(tmp_path):
+    write_curve(tmp_path / "c.txt", [lambda v: 1e-6 * (2 + math.tanh(v / 0.3))])
+    with pytest.raises(ValueError):
+        model.balance(tmp_path / "c.txt", 0, 1)
+    write_curve(tmp_path / "d.txt", [lambda v: -1e-6 * math.tanh(v / 0.3)])
+    with pytest.raises(ValueError):
+        model.balance(tmp_path / "d.txt", 0, 1)
+
+
+def test_curve_taken_from_its_balance(tmp_path):
+    write_curve(tmp_path / "c.txt", [lambda v: 2e-6 * math.tanh((v - 0.112) / 0.3)])
+    shape = model.curve(tmp_path / "c.txt", 0, 1, centre=0.112)
+    assert shape["vmin"] == pytest.approx(-model.SWEEP_V - 0.112)
+    # 0.1 V above the balance reads 0.3 tanh(1/3) V, 0.1 V below it the same with its sign
+    for offset, sign in ((25, 1), (-25, -1)):
+        index = round((0.112 + offset * model.SWEEP_STEP + model.SWEEP_V) / model.SWEEP_STEP)
+        swept = shape["vmin"] + index * model.SWEEP_STEP
+        assert shape["values"][index] == pytest.approx(0.3 * math.tanh(swept / 0.3), rel=3e-3)
+        assert sign * shape["values"][index] > 0
+    with pytest.raises(ValueError):
+        model.curve(tmp_path / "c.txt", 0, 1, centre=0.599)
+
+
 def test_curve_with_the_wrong_sign_or_length_fails(tmp_path):
     write_curve(tmp_path / "c.txt", [lambda v: 1e-6 * math.tanh(v / 0.3)], sign=-1)
     with pytest.raises(ValueError):
@@ -166,7 +198,7 @@ def synthetic(b=3.1e5):
     parameters = {"otas": otas, "curves": {name: {"vmin": line[0], "step": model.SWEEP_STEP, "values": line} for name in otas},
                   "hp": {"g": 1e-12, "c": 50e-15}, "bp": {"g": 1e-12, "c": 50e-15}, "ref": {"g": 1e-6, "c": 1e-9},
                   "x1": {"g": 0.0, "c": 1e-18}, "x2": {"g": 0.0, "c": 1e-18}, "codes": {},
-                  "rails": {"vdd": 1.2, "vcm": 0.72, "vcm_ref": 0.72}}
+                  "rails": {"vdd": 1.2, "vcm": 0.72, "vcm_ref": 0.72, "op1": 0.8, "op2": 0.8}}
     for code in model.CODES:
         scale = b * (1 + 0.05 * (code - model.NOMINAL))
         opamp = {"b": scale, "a0": 1e6, "tau_z": 1e-12, "tau_p": 2e-12, "slew": 1e3}
@@ -227,7 +259,7 @@ def test_icarus_model_holds_the_summing_node_between_the_rails(tmp_path):
                             for name, shape in parameters["curves"].items()}
     program = model.compile_model(tmp_path)
     for vcm in (0.3, 0.9):
-        parameters["rails"] = {"vdd": 1.2, "vcm": vcm, "vcm_ref": 0.72}
+        parameters["rails"] = {"vdd": 1.2, "vcm": vcm, "vcm_ref": 0.72, "op1": 0.8, "op2": 0.8}
         model.parameter_file(parameters, model.NOMINAL, tmp_path / "p.txt", dt=2e-9)
         found = model.run_model(tmp_path, program, tmp_path / "p.txt", "thd", "+freq=20000", "+amp=20e-6")
         assert found["hp_min_v"] == pytest.approx(-vcm, rel=1e-3)
@@ -236,7 +268,7 @@ def test_icarus_model_holds_the_summing_node_between_the_rails(tmp_path):
 
 def test_icarus_model_fails_on_a_rail_on_the_wrong_side(tmp_path):
     parameters = synthetic()
-    parameters["rails"] = {"vdd": 1.2, "vcm": -0.1, "vcm_ref": 0.72}
+    parameters["rails"] = {"vdd": 1.2, "vcm": -0.1, "vcm_ref": 0.72, "op1": 0.8, "op2": 0.8}
     program = model.compile_model(tmp_path)
     model.parameter_file(parameters, model.NOMINAL, tmp_path / "p.txt", dt=2e-9)
     with pytest.raises(ValueError):

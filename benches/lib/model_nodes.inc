@@ -6,7 +6,8 @@ xhr vdd 0 vc hp hp bhr ota
 fbhr 0 bhr vs_gmr 1
 xhb vdd 0 vc vc hp bhb ota
 fbhb 0 bhb vs_gmb 1
-xho2 vdd 0 vr vr hp hbl bho2 ota_dual
+vho2 hin2 vr dc {vbal2}
+xho2 vdd 0 hin2 vr hp hbl bho2 ota_dual
 fbho2 0 bho2 vs_ota2 1
 xhk hbl vdd vc sink
 xhop vdd 0 hp hfb hout bhop thop opamp
@@ -28,7 +29,8 @@ cwhp hp 0 {cw_hp}
 vp bpn vc dc 0 ac 1
 xpa vdd 0 vc bpn bpn bpa ota
 fbpa 0 bpa vs_gma 1
-xpo1 vdd 0 vr vr bpn pbl bpo1 ota_dual
+vpo1 pin1 vr dc {vbal1}
+xpo1 vdd 0 pin1 vr bpn pbl bpo1 ota_dual
 fbpo1 0 bpo1 vs_ota1 1
 xpk pbl vdd vc sink
 xpb vdd 0 vc bpn pbo bpb ota

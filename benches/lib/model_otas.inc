@@ -11,16 +11,17 @@ vtb ntb vc dc 0 ac 1
 xtb vdd 0 vc ntb otb b_gmb ota
 vhb otb vc 0
 
-* dual OTAs of int1 and int2: input driven from vcm_ref, outa held at vcm, outb into the next stage,
-* and the current that each pushes out of its inverting input into vcm_ref sensed
-vd1 nd1 vr dc 0 ac 1
+* dual OTAs of int1 and int2: input driven from vcm_ref at the level where the outputs balance (vbal1, vbal2),
+* outa held at vcm, outb into the next stage, and the current that each pushes out of its inverting input into
+* vcm_ref sensed
+vd1 nd1 vr dc {vbal1} ac 1
 xd1 vdd 0 nd1 ri1 d1a d1b bd1 ota_dual
 vri1 ri1 vr 0
 fbd1 0 bd1 vs_ota1 1
 vhd1 d1a vc 0
 vsd1 d1b d1l 0
 xkd1 d1l vdd vc sink
-vd2 nd2 vr dc 0 ac 1
+vd2 nd2 vr dc {vbal2} ac 1
 xd2 vdd 0 nd2 ri2 d2a d2b bd2 ota_dual
 vri2 ri2 vr 0
 fbd2 0 bd2 vs_ota2 1

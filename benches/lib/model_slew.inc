@@ -17,11 +17,13 @@ xslk2b sl2b vdd vc sink
 cwsl2 sout2 0 {cw_vo2}
 
 iref 0 vcm_ref dc 0 ac 0
-xrl1 vdd 0 vr vcm_ref rl1a rl1b brl1 ota_dual
+vrl1 rin1 vr dc {vbal1}
+xrl1 vdd 0 rin1 vcm_ref rl1a rl1b brl1 ota_dual
 fbrl1 0 brl1 vs_ota1 1
 vrl1a rl1a vc 0
 vrl1b rl1b vc 0
-xrl2 vdd 0 vr vcm_ref rl2a rl2b brl2 ota_dual
+vrl2 rin2 vr dc {vbal2}
+xrl2 vdd 0 rin2 vcm_ref rl2a rl2b brl2 ota_dual
 fbrl2 0 brl2 vs_ota2 1
 vrl2a rl2a vc 0
 vrl2b rl2b vc 0
