@@ -25,6 +25,7 @@ ac dec 50 1k 1Meg
 
 * measure
 let lp_ua = 1e6*mag(i(vsense))
+wrdata psr_curve.txt lp_ua
 meas ac psr_1k find lp_ua at=1e3
 meas ac psr_10k find lp_ua at=10e3
 meas ac psr_50k find lp_ua at=50e3

@@ -1,5 +1,5 @@
-"""Datasheet plots: the lp and bp responses, the trim curves and the lp noise spectrum from a finished
-`signoff run signoff/biquad.toml`, and THD against amplitude and frequency from the model's record
+"""Datasheet plots: the lp and bp responses, the trim curves, the lp noise spectrum and the supply rejection from a
+finished `signoff run signoff/biquad.toml`, and THD against amplitude and frequency from the model's record
 (crossings/model_thd.txt, make model-sweeps) with the transistor points beside it."""
 import re
 import sys
@@ -29,7 +29,14 @@ def trim_curve(corner):
 
 
 def noise(corner):
-    rows = [line.split() for line in (RUN / "biquad_noise" / corner / "spectrum.txt").read_text().splitlines() if line.strip()]
+    rows = [line.split() for line in (RUN / "biquad_noise" / f"{corner}_vdd_1.2" / "spectrum.txt").read_text().splitlines()
+            if line.strip()]
+    return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+
+
+def rejection(corner, vdd):
+    rows = [line.split() for line in (RUN / "psr" / f"{corner}_vdd_{vdd}" / "psr_curve.txt").read_text().splitlines()
+            if line.strip()]
     return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
 
 
@@ -101,9 +108,23 @@ def main():
     axis.set_ylabel("lp noise (pA/rtHz)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
-    axis.set_title("lp output noise at the trimmed code, extracted core, estimate from .noise", fontsize=9)
+    axis.set_title("lp output noise at the trimmed code and 1.2 V, extracted core, estimate from .noise", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/lp_noise.png")
+
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for corner in CORNERS:
+        for vdd, style in (("1.08", ":"), ("1.32", "-")):
+            frequency, current = rejection(corner, vdd)
+            axis.loglog(frequency, current, linestyle=style, label=f"{corner}, {vdd} V")
+    axis.axhline(0.32, color="grey", linewidth=0.8, label="psr row")
+    axis.set_xlabel("ripple frequency (Hz)")
+    axis.set_ylabel("lp current per volt of ripple (uA/V)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title("vdd ripple to lp at code 7, extracted core (signoff run signoff/biquad.toml)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/psr.png")
 
     figure, (amplitude, frequency) = plt.subplots(1, 2, figsize=(7.5, 3.5), dpi=100)
     points = model_thd()
