@@ -56,9 +56,9 @@ XMO9 ib_buf vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2 ; vcm buffer
 
 * trim DAC reference, 0.25 uA at tt, centres the code range between the fast and slow corners
 * B = gm1/Cc follows Itail/UT. The beta multiplier runs in moderate inversion and its current rises 23 to 24%
-* from 27 to 85 C, against 19% for UT, so a tenth of Vgs/R is mixed in to hold f0 at the trimmed code.
-XMO8 ib_dac vbp vdd vdd sg13_lv_pmos w=0.9u l=20u ng=2 ; 0.9 of the PTAT/R unit
-XMC10 ib_dac vbp_vgs vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ; 25 nA Vgs/R at tt; the narrow device carries more than its width's share
+* from 27 to 85 C, against 19% for UT, so about 8% of Vgs/R is mixed in to hold f0 at the trimmed code.
+XMO8 ib_dac vbp vdd vdd sg13_lv_pmos w=0.92u l=20u ng=2 ; 0.92 of the PTAT/R unit
+XMC10 ib_dac vbp_vgs vdd vdd sg13_lv_pmos w=0.15u l=24u ng=1 ; 20 nA Vgs/R at tt; the narrow device carries more than its width's share, so it is longer
 
 * vcm divider
 XRT1 vdd t1 vss rppd w=0.5u l=230u                   ; 20 equal 117 kohm segments, 12 over 20 is 0.6: the OTA tails keep their room at slow; 0.51 uA at tt
