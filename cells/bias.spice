@@ -21,7 +21,7 @@ XCX sense vdd cap_cmim w=10u l=10u                   ; 0.15 pF; lifts sense with
 XMS3 vbp sense stack vss sg13_lv_nmos w=0.5u l=4u ng=1 ; stacked pair: off leak 1.4 nA at fast 85 C, 0.2% of the reference
 XMS4 stack sense vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 
-* Vgs over R current for the OTA tails
+* Vgs over R current for the OTA tails and the DAC reference
 XMC1 follow vgs vss vss sg13_lv_nmos w=2u l=4u ng=1  ; Vgs 0.20 V at tt, 0.25 V slow, 0.14 V fast
 XMC2 vbp_vgs follow vgs vss sg13_lv_nmos w=4u l=2u ng=1 ; follower in weak inversion, keeps 0.19 V of Vds at slow
 XMC3 follow vbp vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1
@@ -55,8 +55,8 @@ XMO7 ib_op2 vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2
 XMO9 ib_buf vbp vdd vdd sg13_lv_pmos w=1u l=20u ng=2 ; vcm buffer
 
 * trim DAC reference, 0.25 uA at tt, centres the code range between the fast and slow corners
-* B = gm1/Cc follows Itail/UT. The beta multiplier runs in moderate inversion and its current rises 23 to 24%
-* from 27 to 85 C, against 19% for UT, so about 8% of Vgs/R is mixed in to hold f0 at the trimmed code.
+* B = gm1/Cc follows Itail/UT. The beta multiplier's current rises 23 to 24% from 27 to 85 C, against 19%
+* for UT, so about 8% of Vgs/R is mixed in to hold f0 at the trimmed code over temperature.
 XMO8 ib_dac vbp vdd vdd sg13_lv_pmos w=0.92u l=20u ng=2 ; 0.92 of the PTAT/R unit
 XMC10 ib_dac vbp_vgs vdd vdd sg13_lv_pmos w=0.15u l=24u ng=1 ; 20 nA Vgs/R at tt; the narrow device carries more than its width's share, so it is longer
 
