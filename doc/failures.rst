@@ -208,6 +208,10 @@ The trim hold at the fast corner
 --------------------------------
 With the tails held, f0 at a fixed code still moves about ±1.3% over the supply at tt and 4% at fast, because the excess phase of each integrator grows at 1.08 V; with every bias output and both tails replaced by fixed currents the core alone moves f0 by -1.1% and +1.1% at tt. At fast, f0 also rises 3.2% from 27 to 85 C with bcs resistors. A die trimmed at 1.2 V and 27 C to 50.6 kHz then reads up to 53.0 kHz at 85 C and 1.32 V. This is the first attempt at the row; the supply term inside the integrators and the temperature term at fast both need their own repair.
 
+The trim hold, second attempt: the DAC reference over temperature
+-----------------------------------------------------------------
+B = gm1/Cc, and the op-amp pair in weak inversion gives gm1 = Itail/(2 n UT), so the DAC reference must rise as UT does, about 19.5% from 27 to 85 C. The PTAT/R reference of the beta multiplier rose 22.7% at tt and 24.1% at fast, and rising OTA tails added about 2% more through the excess phase, so f0 at a fixed code rose 2.5% at tt and 4.0% at fast from 27 to 85 C. A beta-multiplier pair four times wider made the rise steeper (25.8% at tt), so moderate inversion of the pair is not the whole cause, and that change was not kept. The DAC reference now takes about 8% of its current from the Vgs/R follower (XMC10) beside 0.92 of the PTAT/R unit (XMO8). At code 7 and 1.2 V, f0 at tt reads 50.74, 50.43 and 50.24 kHz at 0, 27 and 85 C, against 49.76, 50.34 and 51.56 kHz before. The best share differs by corner (about 5% at slow, 8% at tt and 11% at fast), so one share leaves ±0.6 to 0.8% of temperature term. The supply term stays at about ±1.4% at fast: ±0.7% in the op-amps' first stage, about ±0.5% in the ota_dual input device on the op-amp output, whose gm follows its Vds with 130 mV to saturation at 1.08 V, partly cancelled by the resistor OTAs, and ±0.3% in the bias and DAC. The row now holds: 49.74 to 51.11 kHz at tt, 50.12 to 51.58 kHz at slow and 48.69 to 50.05 kHz at fast (signoff sim of trim_hold at each corner, extracted core, schematic bias and DAC). Its margin against quantisation is thin (slow at 1.32 V is 0.42 kHz under 52), and nothing yet checks the hold over mismatch.
+
 The redrawn core
 ================
 
