@@ -21,10 +21,11 @@ def response(corner):
 
 
 def trim_curve(corner):
-    text = (RUN / "trim" / corner / "command.log").read_text()
-    points = sorted((int(code), float(value)) for code, value in re.findall(r"(?m)^f0_code(\d+)_khz = (\S+)$", text))
-    if len(points) != 16:
-        raise ValueError(f"trim at {corner}: {len(points)} codes in the log, not 16")
+    """The codes that the trim search visited at the corner's own supply, with f0 in kHz."""
+    text = (RUN / "trim" / corner / "trim.log").read_text()
+    points = sorted({int(code): float(value) / 1e3 for code, value in re.findall(r"(?m)^trim_point code=(\d+) f0=(\S+) ", text)}.items())
+    if not points:
+        raise ValueError(f"trim at {corner}: no code in the log")
     return [code for code, _ in points], [value for _, value in points]
 
 
@@ -96,7 +97,7 @@ def main():
     axis.set_ylabel("f0 (kHz)")
     axis.grid(True, alpha=0.3)
     axis.legend()
-    axis.set_title("f0 against trim code: extracted core (signoff run) and model (make model-sweeps)", fontsize=9)
+    axis.set_title("f0 against trim code: codes the search visited, extracted core (signoff run), and model (make model-sweeps)", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/trim_curve.png")
 
