@@ -394,9 +394,10 @@ class FakeModel:
         self.calls.append(("measure", header, netlist, vdd))
         if self.fail == "measure":
             raise ValueError("ngspice: exit 1")
-        return {"measured": True}
+        return {"measured": True, "balance": {"op1": 0.11, "op2": 0.12}}
 
-    def loaded_opamps(self, folder, header, netlist, vdd, load_farads, code=7):
+    def loaded_opamps(self, folder, header, netlist, vdd, load_farads, balanced, code=7):
+        assert balanced == {"op1": 0.11, "op2": 0.12}
         self.calls.append(("loaded", load_farads))
         if self.fail == "loaded" and load_farads > 3e-12:
             raise ValueError("loaded op-amp run: no value for (7, 50000.0, 'op2')")
@@ -439,13 +440,13 @@ def model_parameters():
     opamp = {"b": 2 * math.pi * 50e3, "a0": 1e7, "tau_z": 0.0, "tau_p": 1e-13}
     return {"otas": otas, "hp": {"g": 1e-13, "c": 1e-17}, "bp": {"g": 1e-13, "c": 1e-17}, "ref": {"g": 1e-3, "c": 1e-15},
             "x1": {"g": 0.0, "c": 1e-20}, "x2": {"g": 0.0, "c": 1e-20},
-            "codes": {sweep.model.NOMINAL: {"op1": dict(opamp), "op2": dict(opamp)}}}
+            "codes": {sweep.model.NOMINAL: {"op1": dict(opamp), "op2": dict(opamp)}}, "balance": {"op1": 0.0, "op2": 0.0}}
 
 
 def test_model_points_of_the_real_equations_are_those_of_d_of_s(monkeypatch, tmp_path):
     # Only the ngspice runs are replaced: each pF adds 25 ns to tau_p of both op-amps, so the model's lp response is
     # that of D(s) with tau1 = tau2, and at 16 pF its phase passes -180 degrees below 500 kHz.
-    def loaded_opamps(folder, header, netlist, vdd, load_farads, code=7):
+    def loaded_opamps(folder, header, netlist, vdd, load_farads, balanced, code=7):
         opamp = {"b": 2 * math.pi * 50e3, "a0": 1e7, "tau_z": 0.0, "tau_p": 25e-9 * load_farads * 1e12}
         return {"op1": dict(opamp), "op2": dict(opamp)}
 
