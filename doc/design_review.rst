@@ -224,13 +224,13 @@ The drawn core was run again across the specification's supply range at every co
    * - DC-1
      - f0 at a fixed code followed the supply by about 48% a volt, because the op-amp tails rose 9.2% from 1.08 to 1.32 V.
      - serious
-     - Cascode on the beta multiplier's XM2 and on each DAC tail, the sinks held at the reference diode's Vds.
-     - `tail_current` and the tail_hold row: at most 0.31% of drift. The f0_trim_hold row still misses at fast (52.97 kHz) and is in `signoff/pending`: the integrators' own supply term and the temperature term at fast remain.
+     - Cascode on the beta multiplier's XM2 and on each DAC tail, the sinks held at the reference diode's Vds. Then, for the temperature term that remained at fast, about 8% of the DAC reference taken from the Vgs/R follower, so that B follows UT over temperature.
+     - `tail_current` and the tail_hold row (at most 0.31% of drift); the f0_trim_hold row at every corner and supply end. The integrators' own supply term, about ±1.4% at fast, is left (doc/failures.rst).
    * - DC-2
      - THD 1.12% at ff, 85 C and 1.08 V.
      - serious
      - Output OTAs with 5:3 PMOS mirrors at W/L 3 and an unequal input pair that lifts the tail node.
-     - thd row at every corner and supply end: at most 0.54%. The 200-sample `make thd-offsets` has not been rerun with these sizes.
+     - thd row at every corner and supply end: at most 0.54%. `make thd-offsets` (200 samples at slow and at fast with 1.08 V, run before the DAC reference change of DC-1): worst 0.68%, none above 1%.
    * - DC-3
      - Supply ripple reached lp at 2.9 uA/V near f0.
      - serious
@@ -275,12 +275,12 @@ The drawn core was run again across the specification's supply range at every co
      - The model's amplitude sweep read 66.5% at 2.5 uA at slow, above its 3 uA point.
      - moderate
      - Traced to the model's summing nodes running to -5.7 and +6.6 V; nodes and op-amp outputs are now held between the rails. The transistors themselves read 13.3, 25.3 and 21.2% at 2, 2.5 and 3 uA.
-     - tests/test_model.py (the rails); `make model-sweeps` has the 2.5 uA transistor point, not rerun this time.
+     - tests/test_model.py (the rails); `make model-sweeps` has the 2.5 uA transistor point beside the model's.
    * - SR-1
      - With the supply term in, the code step and drift leave a trimmed die near 52.4 kHz at 1.32 V.
      - serious
      - DAC base of 19 units (coarsest step 5.3%), tails held.
-     - f0_trim_hold (in `signoff/pending` at fast) and f0_trimmed_mismatch (30 samples at slow and fast).
+     - f0_trim_hold at every corner and f0_trimmed_mismatch (30 samples at slow and fast).
    * - SR-2
      - vcm_ref and the op-amp outputs both carry vdd ripple and partly cancel.
      - serious

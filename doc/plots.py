@@ -97,7 +97,7 @@ def main():
     axis.set_ylabel("f0 (kHz)")
     axis.grid(True, alpha=0.3)
     axis.legend()
-    axis.set_title("f0 against trim code: codes the search visited, extracted core (signoff run), and model (make model-sweeps)", fontsize=8)
+    axis.set_title("f0 against code: trim search points, extracted core (signoff run); model (make model-sweeps)", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/trim_curve.png")
 

@@ -18,19 +18,19 @@ The topology is the active-only current-mode biquad of *Integrable Active Circui
                                                                └ outb ─► lp pin ─► next stage
 ```
 
-With A_G1 = gm_o1/gmr and A_G2 = gm_o2/gma, w0 = sqrt(A_G1 A_G2 B1 B2) and Q = (gma/gmb) sqrt(A_G2 B2 / (A_G1 B1)). Every OTA is the same design, with a long, narrow 4/40 um input pair in strong inversion (gm near 10 uS at a 3 uA tail), so the summing nodes carry little gate capacitance and each integrator keeps its excess phase under 5 degrees. int2's output OTA runs at 1.43 times the common tail so that it carries the 1 uA peak to lp at the slow corner, and gmb at 1.8 times to centre Q. The lp output inverts (lp = -iin at DC).
+With A_G1 = gm_o1/gmr and A_G2 = gm_o2/gma, w0 = sqrt(A_G1 A_G2 B1 B2) and Q = (gma/gmb) sqrt(A_G2 B2 / (A_G1 B1)). The resistor-connected OTAs have a long, narrow 4/40 um input pair in strong inversion (gm near 10 uS at a 3 uA tail), so the summing nodes carry little gate capacitance and each integrator keeps its excess phase under 5 degrees. The integrator OTAs have an unequal pair (1/10 um on the op-amp output, 6/40 um on vcm_ref) and 5:3 PMOS mirrors at W/L 3, which keeps their tails and outputs in saturation on the lp peaks at 1.08 V. int2's output OTA runs at 1.43 times the gmr tail so that it carries the 1 uA peak to lp at the slow corner, int1's at 1.15 times, and gmb at 1.46 times to centre Q. The op-amp tails come from cascoded DAC sinks on a cascoded beta multiplier, so they hold within 0.31% from 1.08 to 1.32 V. The lp output inverts (lp = -iin at DC).
 
 The summing nodes hp and bp and every op-amp output sit near vcm = 0.6 vdd. A two-stage buffer holds vcm at a low impedance for the resistor-connected OTAs and the op-amps, whose input pairs couple signal into it. The two integrator OTAs compare the op-amp output with `vcm_ref`, the filtered divider ahead of the buffer, which none of the other OTAs' tails reach. That keeps the stopband below -40 dB from ten times f0 to 10 MHz. The integrator OTAs' own input pairs still put about 2% of the op-amp outputs on vcm_ref at f0, which lowers f0 by about 1%; the model carries it.
 
 | Cell | File | What it is |
 |---|---|---|
 | `ota` | cells/ota.spice | balanced OTA, NMOS pair, two 3:2 PMOS mirrors and one NMOS mirror |
-| `ota_dual` | cells/ota_dual.spice | the same OTA with a second matched output |
+| `ota_dual` | cells/ota_dual.spice | the integrator OTA: unequal pair, 5:3 PMOS mirrors, two matched outputs |
 | `opamp` | cells/opamp.spice | two-stage Miller op-amp, 4 x 5 pF cap_cmim with an rppd nulling resistor, tail current from the DAC |
 | `integrator` | cells/integrator.spice | one `opamp` and one `ota_dual` |
 | `bias` | cells/bias.spice | weak-inversion beta multiplier with rppd, start-up, filtered vcm reference with a start-up bypass, output mirrors |
 | `vcm_buffer` | cells/vcm_buffer.spice | two-stage amplifier, wired as the follower that drives vcm |
-| `trim_dac` | cells/trim_dac.spice | per op-amp a base of 15 units and groups of 1, 2, 4 and 8 units steered to the tail or to vdd |
+| `trim_dac` | cells/trim_dac.spice | per op-amp a base of 19 units and groups of 1, 2, 4 and 8 units steered to the tail or to vdd, behind a cascode that holds the sinks at the reference diode's Vds |
 | `core` | cells/core.spice, drawn by layout/core.py | int1, int2, gmr, gma and gmb |
 | `biquad` | cells/biquad.spice | top: bias, vcm buffer, DAC and core |
 
@@ -49,42 +49,48 @@ The IP has no logic: the trim bits are static pins, so there is no logic bench, 
 
 ## The drawn core
 
-`make gds` runs layout/core.py in KLayout, which draws `ota`, `ota_dual` and `opamp` once each from the kit's PCells and places them in `core` (build/gds/core.gds, 56,176 um2). The script reads every device size from the cells' SPICE files. Input pairs carry dummies at both ends, the op-amp pairs are common-centroid and the mirrors interdigitated. int1 and int2 are the same cell with their Miller capacitors in the same orientation, each output OTA sits beside the resistor-connected OTA that sets its gain, and gma sits beside gmb. The summing nodes run in their own gutter between vss shields. iin is labelled at the top of the middle gutter, the supplies and references in the bottom channel, and every other port at the side of its column.
+`make gds` runs layout/core.py in KLayout, which draws `ota`, `ota_dual` and `opamp` once each from the kit's PCells, draws gma and gmb together as one block, and places them in `core` (build/gds/core.gds, 253.4 x 204.6 um, 51,848 um2). The script reads every device size from the cells' SPICE files. Input pairs carry dummies at both ends, the op-amp pairs are common-centroid and the mirrors interdigitated. In the gma and gmb block the four pair devices stand side by side and both tails are common-centroid over two rows, because their ratio sets Q. int1 and int2 are the same cell. Each Miller plate covers its own op-amp and output OTA whole and nothing else, and gmr and the gma and gmb block sit below the plate edges; the script refuses a drawing where a plate edge comes within 2 um of an instance's active area, or where the two of a ratio pair see different cover. Every NWell reaches 1 um past its PMOS actives. vss runs on both sides of every signal track and input trunk, and between each OTA's output and bias trunks. The summing nodes run in their own gutter between vss shields. iin is labelled at the top of the middle gutter, the supplies and references in the bottom channel, and every other port at the side of its column.
 
 ![core layout](doc/core_layout.png)
 
 ## Results
 
-Every figure below comes from `signoff run signoff/biquad.toml`, which simulates the core as drawn and extracted by Magic (capacitance only) inside the biquad, with bias, buffer and DAC on their schematics. signoff's own table says "schematic" for these rows, because some of the cells are; the run's cells.spice reads "core, extracted by Magic". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Mismatch rows use 30 fixed-seed samples.
+Every figure below comes from one `signoff run signoff/biquad.toml` (the fresh-clone CI run of commit 953ed23), which simulates the core as drawn and extracted by Magic (capacitance only) inside the biquad, with bias, buffer and DAC on their schematics. signoff's own table says "schematic" for these rows, because some of the cells are. Each corner is run at 1.08, 1.2 and 1.32 V (tt at 27 C, slow with ss devices and wcs passives at 0 C, fast with ff devices and bcs passives at 85 C); for a row judged across the supply, each cell gives the worst figure and the supply it came from. Mismatch rows use 30 fixed-seed samples. The table is generated by doc/results.py from the run's values.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| f0 at code 7 (function_tt) | 45 to 55 kHz | 51.28 kHz | | | met |
-| lp gain at 1 kHz (function_corners) | -0.5 to 0.5 dB | -0.20 dB | -0.19 dB | -0.22 dB | met |
-| untrimmed f0 at code 7 | reported | 51.31 kHz | 38.53 kHz | 68.73 kHz | |
-| trimmed f0 (f0_trimmed) | 48 to 52 kHz | 49.07 kHz, code 6 | 50.12 kHz, code 14 | 50.81 kHz, code 1 | met |
-| trimmed f0 across 30 samples (f0_trimmed_mismatch) | 48 to 52 kHz | | 48.8 to 51.4 kHz over both corners | | met |
-| Q at the trimmed code (q) | 0.88 to 1.12 | 0.991 | 1.003 | 1.012 | met |
-| Q across 30 samples at code 7 (q_mismatch) | 0.88 to 1.12 | 0.960 to 1.049 | | | met |
-| untrimmed f0 across 30 samples | reported | 49.8 to 53.4 kHz | | | |
-| supply current (supply_current) | at most 60 uA | 48.8 uA | | | met |
-| supply current, stretch | at most 30 uA | 48.8 uA | | | unmet, gates nothing |
-| THD at 5 kHz, 1 uA peak (thd) | at most 1% | 0.24% | 0.73% | 0.18% | met |
-| dynamic range at the trimmed code, estimate from .noise | at least 54 dB | 55.2 dB | 55.9 dB | 54.1 dB | met |
-| bias settling after a 10 us ramp | at most 50 us | 16.9 us | 18.8 us | 14.4 us | met |
-| bias after a 1 ms ramp over a 10 us ramp | 0.99 to 1.01 | 1.000 | 1.000 | 1.000 | met |
-| op-amp phase margin, OTA load | at least 60 deg | 90.2 deg | 90.1 deg | 90.2 deg | met |
-| worst resistor-connected OTA loop | at least 45 deg | 47.0 deg | 47.6 deg | 47.5 deg | met |
-| stopband, 10 f0 to 10 MHz (stopband) | at least 36 dB | 40.5 dB | 40.4 dB | 42.1 dB | met |
-| integrator excess phase at 50 kHz (excess_phase) | at most 5 deg | 3.9 deg | 4.2 deg | 4.4 deg | met |
-| bp centre against f0 at code 7 (bp_centre) | within 5%, stretch | 5.5% | 3.9% | 9.1% | unmet, gates nothing |
-| vcm buffer phase margin (buffer_stability) | at least 45 deg | 73.1 deg | 76.6 deg | 66.9 deg | met |
-| bias follower loop phase margin (bias_loop_stability) | at least 45 deg | 87.3 deg | 88.4 deg | 85.4 deg | met |
-| DAC smallest step (dac_monotonic) | at least 0.5 LSB | 1.000 | 1.000 | 0.997 | met |
-| model f0 against the transistors' at code 7 (model_agreement) | at most 3% | 0.22% | 0.24% | 0.22% | met |
-| the model's f0 at code 7 (model_f0) | 45 to 55 kHz at tt | 51.38 kHz | | | met |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| function_tt | 45 to 55 kHz | 50.43 |  |  | extracted | met |
+| function_corners | -0.5 to 0.5 dB | -0.2053 at 1.08 V | -0.1847 at 1.08 V | -0.2506 at 1.08 V | extracted | met |
+| f0_trimmed | 48 to 52 kHz | 49.23 at 1.32 V | 49.36 at 1.2 V | 50.93 at 1.08 V | extracted | met |
+| f0_untrimmed | reported | 50.44 | 41.17 | 63.62 | extracted | reported |
+| f0_mismatch | reported | 48.22 to 52.04 (30 samples) |  |  | extracted | reported |
+| q | 0.88 to 1.12 | 0.9569 at 1.32 V | 0.9413 at 1.32 V | 1.062 at 1.08 V | extracted | met |
+| q_mismatch | 0.88 to 1.12 | 0.9369 to 1.012 (30 samples) |  |  | extracted | met |
+| supply_current | at most 60 uA | 48.42 |  |  | extracted | met |
+| supply_current_stretch | at most 30 uA | 48.42 |  |  | extracted | unmet (stretch) |
+| thd | at most 1 % | 0.3475 at 1.08 V | 0.5344 at 1.08 V | 0.3708 at 1.08 V | extracted | met |
+| dynamic_range | at least 54 dB | 55.04 at 1.32 V | 55.54 at 1.32 V | 54.21 at 1.32 V | extracted | met |
+| bias_settling | at most 50 us | 16.37 at 1.32 V | 17.72 at 1.32 V | 16.28 at 1.08 V | extracted | met |
+| bias_startup | 0.99 to 1.01 | 1 at 1.08 V | 1 at 1.32 V | 1 at 1.08 V | extracted | met |
+| opamp_stability | at least 60 deg | 90.18 at 1.08 V | 90.42 at 1.08 V | 90 at 1.08 V | schematic | met |
+| ota_stability | at least 45 deg | 53.03 at 1.32 V | 54.18 at 1.32 V | 53.13 at 1.32 V | schematic | met |
+| model_agreement | at most 3 % | 0.325 | 0.346 | 0.199 | model | met |
+| stopband | at least 36 dB | 39.59 at 1.32 V | 38.95 at 1.32 V | 41.63 at 1.32 V | extracted | met |
+| excess_phase | at most 5 deg | 3.873 at 1.08 V | 3.416 at 1.08 V | 4.771 at 1.08 V | schematic | met |
+| bp_centre | at most 5 % | 3.916 | 2.661 | 6.519 | extracted | unmet (stretch) |
+| buffer_stability | at least 45 deg | 72.74 at 1.08 V | 76.99 at 1.08 V | 65.59 at 1.08 V | extracted | met |
+| bias_loop_stability | at least 45 deg | 87.2 at 1.32 V | 88.14 at 1.32 V | 85.43 at 1.32 V | extracted | met |
+| dac_monotonic | at least 0.5 LSB | 0.9946 at 1.32 V | 0.9951 at 1.32 V | 0.9474 at 1.32 V | schematic | met |
+| thd_headroom | at most 1 % | 1.097 at 1.08 V | 1.621 at 1.08 V | 1.935 at 1.08 V | extracted | unmet (stretch) |
+| psr | at most 0.32 uA/V | 3.342 at 1.32 V | 3.211 at 1.32 V | 3.4 at 1.32 V | extracted | missed |
+| psr_stretch | at most 0.1 uA/V | 3.342 at 1.32 V | 3.211 at 1.32 V | 3.4 at 1.32 V | extracted | unmet (stretch) |
+| f0_trimmed_mismatch | 48 to 52 kHz |  | 49.36 to 50.66 (30 samples) | 48.88 to 51.05 (30 samples) | extracted | met |
+| supply_share | reported | 48.42 | 40.13 | 63.06 | schematic | reported |
+| tail_hold | at most 0.5 % | 0.2459 at 1.08 V | 0.2785 at 1.08 V | 0.3091 at 1.08 V | extracted | met |
+| f0_trim_hold | 48 to 52 kHz | 51.11 | 51.58 | 48.69 | extracted | met |
+| model_f0 | 45 to 55 kHz | 50.59 |  |  | model | met |
 
-The excess phase comes from the `integrator_phase` block bench, which opens each integrator on the schematic cells and adds the wiring that the core extracts to (185 fF on each summing node, 350 fF on each op-amp output). The dynamic range is an estimate from `.noise` (ngspice devices are silent in a transient), taken at the code that the bench's own trim search picks. signoff/core.toml adds DRC, LVS, extraction and one row on the core alone (Q at code 7: 0.998, 0.983 and 1.054 at tt, slow and fast) with its area (56,176 um2). The model rows compare the real-number model (model/, run in Icarus by the `model` bench) with the extracted core; the model's own blocks are the schematic cells with the extracted wiring of the summing nodes and op-amp outputs. What stays open is listed, with its reason, in `signoff/pending`: two rows that miss at the fast_low crossing (ff, 85 C, 1.08 V), THD at 1.12% and the excess phase at 5.6 degrees, and the two stretch rows. The datasheet (doc/datasheet.rst) has the details, the sweeps on the model, the tau_b comparison and the error budget.
+The excess phase comes from the `integrator_phase` block bench, which opens each integrator on the schematic cells and adds the wiring that the core extracts to its summing nodes and op-amp outputs. The dynamic range is an estimate from `.noise` (ngspice devices are silent in a transient), taken at the code that the bench's own trim search picks. signoff/core.toml adds DRC, LVS, extraction and one row on the core alone (Q at code 7) with its area. The model rows compare the real-number model (model/, run in Icarus by the `model` bench) with the extracted core; the model's own blocks are the schematic cells with the extracted wiring of the summing nodes and op-amp outputs. What stays open is listed, with its reason, in `signoff/pending`: the psr row, which misses at 3.1 to 3.4 uA/V against 0.32 uA/V on its first attempt (a second is under way on an op-amp whose output stage is referred to vss), the unmet stretch rows (psr_stretch, supply_current_stretch, bp_centre, thd_headroom), and THD at 1.15% at the ss_hot crossing outside CI. The datasheet (doc/datasheet.rst) has the details, the supply current by block, the trim hold, the supply rejection, the sweeps on the model, the tau_b comparison and the error budget.
 
 ## Using it
 
@@ -96,7 +102,7 @@ The project needs `signoff`, the project's sign-off command, on PATH, with ngspi
 | `make` | runs the AC and supply benches at the typical corner on the extracted core |
 | `make test` | what CI runs: the GDS, the unit tests of the measurement scripts, the own LU.b and wide-metal spacing check of the GDS (layout/check_rules.py), `signoff run` on every configuration in `signoff/`, then the pending list |
 
-`bash .ci/run` installs what the tests use (make, patch, pytest and the klayout Python module), checks that ngspice, KLayout, signoff, iverilog and vvp are on PATH, and then calls `make test`; it prints its own run time, 929 s on an 8-core machine. Both configurations end SIGNOFF PASS in that run. Longer runs stay outside CI and keep their generated records in `crossings/`: `make crossings` (the shortest benches at four corners that cross the specification's ranges), `make mismatch` (200 samples of biquad_ac at tt, slow and fast), `make thd-offsets` (THD over 200 samples at slow and at fast with 1.08 V), `make taub` (tau_b moved by a load on both op-amp outputs, against the thesis' terms and the model), `make model-sweeps` (the model at all 16 codes, and its THD against amplitude and frequency beside transistor points) and `make model-budget` (the f0 error budget over 30 mismatch samples). `python3 doc/plots.py` (matplotlib, not needed by CI) redraws the plots from a finished sign-off run and those records.
+`bash .ci/run` installs what the tests use (make, patch, pytest and the klayout Python module), checks that ngspice, KLayout, signoff, iverilog and vvp are on PATH, and then calls `make test`; it prints its wall time and the CPU time of `make test`: 1385 s wall and 7502 s of CPU in the fresh-clone run of commit 953ed23 on an 8-core machine, with an empty HOME. In that run signoff/core.toml ends SIGNOFF PASS and signoff/biquad.toml SIGNOFF OPEN, whose only failing row, psr, is on the pending list. Longer runs stay outside CI and keep their generated records in `crossings/`: `make crossings` (the shortest benches at six corners that cross the specification's ranges), `make mismatch` (200 samples of biquad_ac at tt, slow and fast), `make thd-offsets` (THD over 200 samples at slow and at fast with 1.08 V), `make taub` (tau_b moved by a load on both op-amp outputs, against the thesis' terms and the model), `make model-sweeps` (the model at all 16 codes, and its THD against amplitude and frequency beside transistor points) and `make model-budget` (the f0 error budget over 30 mismatch samples). `python3 doc/plots.py` (matplotlib, not needed by CI) redraws the plots from a finished sign-off run and those records.
 
 ## Layout of the repository
 
