@@ -235,7 +235,7 @@ The drawn core was run again across the specification's supply range at every co
      - Supply ripple reached lp at 2.9 uA/V near f0.
      - serious
      - Not repaired yet: both the vcm_ref filter and the op-amp output stage need referring to vss (doc/failures.rst).
-     - psr row, 3.3 uA/V at tt, in `signoff/pending`; psr_stretch.
+     - psr row, 3.1 to 3.4 uA/V at every corner and supply end, in `signoff/pending` after a first attempt and an unfinished second one that met it on its schematic (doc/failures.rst); psr_stretch.
    * - DC-4
      - Each Miller plate's edge crossed gma's and gmr's mirror rows and pairs, and gmb was uncovered.
      - serious

@@ -204,6 +204,10 @@ Supply rejection, first attempt
 -------------------------------
 The `psr` bench reads 3.2 to 3.3 uA/V at tt, worst near 200 kHz, against 0.32 uA/V. Both paths of the review are there: vcm_ref follows 0.6 vdd through its split filter capacitors, and each op-amp output follows vdd through its PMOS second stage, whose Miller capacitor turns it into a diode to vdd above the dominant pole. The bench prints the op-amp outputs' ripple against vcm_ref: 0.36 to 0.62 of the vdd ripple from 20 kHz to 1 MHz, against about 3% needed. Moving only the filter capacitance to vss would raise lp, because today the two ripples partly cancel. The repair needs both: an op-amp whose output stage is referred to vss (an NMOS output device with its compensation taken from a node that does not follow vdd) and the filter capacitance on vss. A first op-amp of that kind, with a regulated common-gate stage between the first stage and the NMOS output, was simulated on its schematic but is not drawn and not in the design, so the row stays open.
 
+Supply rejection, second attempt (not finished)
+-----------------------------------------------
+The second attempt keeps the op-amp's input pair and Cc, and replaces its PMOS second stage with an NMOS output stage referred to vss, driven through a regulated common-gate stage. It also moves the vcm filter capacitance to vss. On the schematic cells one variant meets the psr row at all nine corner and supply points (0.17 to 0.18 uA/V), with the excess phase at most 4.5 degrees and the dynamic range at 54.1 dB at fast with 1.08 and 1.32 V (helper runs of psr, integrator_phase and biquad_noise with --schematic). Other variants of the same idea read 2.7 to 4.4 uA/V at slow with 1.08 V, where the op-amp's output stage left its operating point, or 1.21% of THD at fast with 1.08 V. The attempt stopped with the bias start-up, the THD and the drawing of the new op-amp still unfinished, so nothing of it is in the design. Its schematic variants and runs are kept outside the project for the next attempt.
+
 The trim hold at the fast corner
 --------------------------------
 With the tails held, f0 at a fixed code still moves about ±1.3% over the supply at tt and 4% at fast, because the excess phase of each integrator grows at 1.08 V; with every bias output and both tails replaced by fixed currents the core alone moves f0 by -1.1% and +1.1% at tt. At fast, f0 also rises 3.2% from 27 to 85 C with bcs resistors. A die trimmed at 1.2 V and 27 C to 50.6 kHz then reads up to 53.0 kHz at 85 C and 1.32 V. This is the first attempt at the row; the supply term inside the integrators and the temperature term at fast both need their own repair.

@@ -90,7 +90,7 @@ Every figure below comes from one `signoff run signoff/biquad.toml` (the fresh-c
 | f0_trim_hold | 48 to 52 kHz | 51.11 | 51.58 | 48.69 | extracted | met |
 | model_f0 | 45 to 55 kHz | 50.59 |  |  | model | met |
 
-The excess phase comes from the `integrator_phase` block bench, which opens each integrator on the schematic cells and adds the wiring that the core extracts to its summing nodes and op-amp outputs. The dynamic range is an estimate from `.noise` (ngspice devices are silent in a transient), taken at the code that the bench's own trim search picks. signoff/core.toml adds DRC, LVS, extraction and one row on the core alone (Q at code 7) with its area. The model rows compare the real-number model (model/, run in Icarus by the `model` bench) with the extracted core; the model's own blocks are the schematic cells with the extracted wiring of the summing nodes and op-amp outputs. What stays open is listed, with its reason, in `signoff/pending`: the psr row, which misses at 3.1 to 3.4 uA/V against 0.32 uA/V on its first attempt (a second is under way on an op-amp whose output stage is referred to vss), the unmet stretch rows (psr_stretch, supply_current_stretch, bp_centre, thd_headroom), and THD at 1.15% at the ss_hot crossing outside CI. The datasheet (doc/datasheet.rst) has the details, the supply current by block, the trim hold, the supply rejection, the sweeps on the model, the tau_b comparison and the error budget.
+The excess phase comes from the `integrator_phase` block bench, which opens each integrator on the schematic cells and adds the wiring that the core extracts to its summing nodes and op-amp outputs. The dynamic range is an estimate from `.noise` (ngspice devices are silent in a transient), taken at the code that the bench's own trim search picks. signoff/core.toml adds DRC, LVS, extraction and one row on the core alone (Q at code 7) with its area. The model rows compare the real-number model (model/, run in Icarus by the `model` bench) with the extracted core; the model's own blocks are the schematic cells with the extracted wiring of the summing nodes and op-amp outputs. What stays open is listed, with its reason, in `signoff/pending`: the psr row, which misses at 3.1 to 3.4 uA/V against 0.32 uA/V (a second attempt, an op-amp whose output stage is referred to vss, met it on its schematic but is not finished or drawn), the unmet stretch rows (psr_stretch, supply_current_stretch, bp_centre, thd_headroom), and THD at 1.15% at the ss_hot crossing outside CI. The datasheet (doc/datasheet.rst) has the details, the supply current by block, the trim hold, the supply rejection, the sweeps on the model, the tau_b comparison and the error budget.
 
 ## Using it
 
