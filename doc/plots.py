@@ -1,7 +1,6 @@
 """Datasheet plots: the lp and bp responses, the trim curves, the lp noise spectrum and the supply rejection from a
 finished `signoff run signoff/biquad.toml`, and THD against amplitude and frequency from the model's record
 (crossings/model_thd.txt, make model-sweeps) with the transistor points beside it."""
-import re
 import sys
 from pathlib import Path
 
@@ -11,6 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import trim  # noqa: E402
 RUN = ROOT / "build/signoff/biquad/spec"
 CORNERS = ("tt", "slow", "fast")
 
@@ -22,8 +23,7 @@ def response(corner):
 
 def trim_curve(corner):
     """The codes that the trim search visited at the corner's own supply, with f0 in kHz."""
-    text = (RUN / "trim" / corner / "trim.log").read_text()
-    points = sorted({int(code): float(value) / 1e3 for code, value in re.findall(r"(?m)^trim_point code=(\d+) f0=(\S+) ", text)}.items())
+    points = sorted((code, f0 / 1e3) for code, (f0, _) in trim.points((RUN / "trim" / corner / "trim.log").read_text()).items())
     if not points:
         raise ValueError(f"trim at {corner}: no code in the log")
     return [code for code, _ in points], [value for _, value in points]
