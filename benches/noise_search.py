@@ -83,7 +83,7 @@ def main():
         print(f"noise_search: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        _, code = trim.search(folder, header, netlist, vdd)
+        _, code, _ = trim.search(folder, header, netlist, vdd)
         trim.simulate(folder, "noise", deck(header, netlist, vdd, code), timeout=600)
         whole = total(folder / "noise_all.txt")
         low, high = bands(spectrum(folder / "spectrum.txt"))

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pole_pair
+
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 50e3
 NOMINAL = 7
@@ -14,6 +16,10 @@ MOST_CODES = 6
 ABOVE = ("ota", "biquad")
 # 20 points a decade to 200 kHz find f0 within 0.1% and q within 0.5% on known low-passes, three times faster than the AC bench.
 SWEEP = "ac dec 20 10 200k"
+# lp's pole pair at the chosen code, fitted with a third pole from f0/2.5 to 2.5 f0 (benches/pole_pair.py)
+FIT_SWEEP = "ac dec 100 20k 125k"
+FIT_FILE = "pole_fit.txt"
+FITTED = re.compile(r"^pole_fit code=(\S+)$", re.M)
 POINT = re.compile(r"^trim_point code=(\S+) f0=(\S+) q=(\S+)$")
 FAILED = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!", re.I)
 BROKEN = re.compile(r"^\s*(error(?!:\s+measure)|fatal|.*timestep too small|.*simulation\(s\) aborted)", re.I)
@@ -67,8 +73,15 @@ def bisection(target=TARGET_HZ, measure=point):
     return lines
 
 
+def pole_fit():
+    """lp at the chosen code over the fit band, written to FIT_FILE."""
+    return ['set code = "$chosen"', *code_pins(), "op", FIT_SWEEP, "let hfit = i(vsense)/1u", f"wrdata {FIT_FILE} hfit",
+            'echo "pole_fit code=$code"', "destroy all"]
+
+
 def deck(header, netlist, vdd):
-    lines = ["* trim search", *circuit(header, netlist), ".control", f"set supply = {vdd}", *bisection(), ".endc", ".end"]
+    lines = ["* trim search", *circuit(header, netlist), ".control", f"set supply = {vdd}", *bisection(), *pole_fit(),
+             ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -128,12 +141,24 @@ def simulate(folder, name, text, timeout=900):
     return run.stdout
 
 
+def fitted_code(log):
+    codes = FITTED.findall(log)
+    if len(codes) != 1:
+        raise ValueError(f"the pole fit ran {len(codes)} times, not once")
+    return int(float(codes[0]))
+
+
 def search(folder, header, netlist, vdd):
-    """Runs the bisection in folder; returns every code run with its (f0, q), and the code nearest the target."""
-    found = points(simulate(folder, "trim", deck(header, netlist, vdd)))
+    """Runs the bisection in folder; returns every code run with its (f0, q), the code nearest the target, and the
+    fitted pole pair (f0, Q, real pole) at that code."""
+    log = simulate(folder, "trim", deck(header, netlist, vdd))
+    found = points(log)
     if NOMINAL not in found:
         raise ValueError(f"the nominal code {NOMINAL} gave no f0")
-    return found, bracketed(found)
+    code = bracketed(found)
+    if fitted_code(log) != code:
+        raise ValueError(f"the pole fit ran at code {fitted_code(log)}, not at the chosen code {code}")
+    return found, code, pole_pair.fit(pole_pair.read(folder / FIT_FILE))
 
 
 def environment():
@@ -148,8 +173,8 @@ def main():
         print(f"trim: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        found, code = search(folder, header, netlist, vdd)
-    except ValueError as error:
+        found, code, (pole_f0, pole_q, real_pole) = search(folder, header, netlist, vdd)
+    except (ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"codes_run = {len(found)}")
@@ -157,6 +182,10 @@ def main():
     print(f"code = {code}")
     print(f"f0_khz = {found[code][0] / 1e3:.4f}")
     print(f"q = {found[code][1]:.5f}")
+    print(f"f0_pole_khz = {pole_f0 / 1e3:.4f}")
+    print(f"q_pole = {pole_q:.5f}")
+    if real_pole is not None:
+        print(f"real_pole_khz = {real_pole / 1e3:.1f}")
     return 0
 
 
