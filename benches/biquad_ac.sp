@@ -9,10 +9,9 @@
 op
 let lp_dc = i(vsense)*1e9
 set lp_dc = "$&lp_dc"
-ac dec 50 10 10Meg
+ac dec 100 10 10Meg
 .include benches/lib/f0q.inc
 .include benches/lib/stopband.inc
-let hbp = db(i(vsensebp)/1u)
 .include benches/lib/bpcentre.inc
 wrdata lp_response.txt hdb hph hbp
 echo "f0_khz = $&f0_khz"

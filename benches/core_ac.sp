@@ -7,7 +7,7 @@
 .include benches/lib/ac_circuit.inc
 
 .control
-ac dec 50 10 1Meg
+ac dec 100 10 1Meg
 .include benches/lib/f0q.inc
 echo "f0_khz = $&f0_khz"
 echo "q = $&q"

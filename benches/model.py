@@ -494,7 +494,31 @@ def solve3(matrix, rhs):
 
 
 def linear_f0_q(parameters, code=NOMINAL):
-    """f0 (Hz) and q of the small-signal model, as the benches define them."""
+    """f0 (Hz) and q of the small-signal model, as the benches define them: where bp's gain peaks, and lp's gain there
+    over its gain at 1 kHz."""
+    def bp_gain(frequency):
+        return abs(linear_outputs(parameters, code, frequency)[1])
+
+    # the peak on a grid of 200 points a decade from 1 kHz to 1 MHz, then golden sections between its neighbours
+    grid = [1e3 * 10 ** (k / 200) for k in range(601)]
+    gains = [bp_gain(frequency) for frequency in grid]
+    peak = max(range(len(grid)), key=gains.__getitem__)
+    if peak in (0, len(grid) - 1):
+        raise ValueError("bp of the small-signal model does not peak between 1 kHz and 1 MHz")
+    low, high = math.log(grid[peak - 1]), math.log(grid[peak + 1])
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if bp_gain(math.exp(left)) < bp_gain(math.exp(right)):
+            low = left
+        else:
+            high = right
+    f0 = math.exp((low + high) / 2)
+    return f0, abs(linear_lp(parameters, code, f0)) / abs(linear_lp(parameters, code, 1e3))
+
+
+def phase_f0_q(parameters, code=NOMINAL):
+    """f0 (Hz) and q of the small-signal model read at lp's 90-degree point, as the tau_b sweep reads them."""
     reference = linear_lp(parameters, code, 10.0)
 
     def turned(frequency):

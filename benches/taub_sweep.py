@@ -51,7 +51,7 @@ def farads(load_pf):
 
 
 def biquad_deck(header, netlist, loads=LOADS_PF):
-    measure = (ROOT / "benches/lib/f0q.inc").read_text()
+    measure = (ROOT / "benches/lib/f0_phase.inc").read_text()
     lines = ["* tau_b sweep, biquad with a load on both op-amp outputs", *trim.circuit(header, netlist),
              "* added load, on the op-amp output nets of the extracted core",
              "cload1 xdut.xcore.xint1_vo 0 0", "cload2 xdut.xcore.xint2_vo 0 0", ".control"]
@@ -330,7 +330,7 @@ def lowpass(p, frequency):
 
 
 def bench_f0_q(p, start=PHASE_START_HZ, reference=REFERENCE_HZ):
-    """f0 and q as f0q.inc reads them: where the phase has turned 90 degrees from its start value, and |H(f0)|/|H(reference)|."""
+    """f0 and q as f0_phase.inc reads them: where the phase has turned 90 degrees from its start value, and |H(f0)|/|H(reference)|."""
     steps_per_decade = 400
     previous_f, previous_h = start, lowpass(p, start)
     turned = 0.0
@@ -392,7 +392,7 @@ def model_points(folder, header, netlist, vdd, loads=LOADS_PF):
         parameters = model.measure(folder, header, netlist, vdd)
         for load in loads:
             opamps = model.loaded_opamps(folder, header, netlist, vdd, load * 1e-12, parameters["balance"])
-            f0, q = (float(value) for value in model.linear_f0_q(model.with_opamps(parameters, opamps)))
+            f0, q = (float(value) for value in model.phase_f0_q(model.with_opamps(parameters, opamps)))
             if not (math.isfinite(f0) and math.isfinite(q) and f0 > 0 and q > 0):
                 raise SweepError(f"model at {load:g} pF: f0 {f0:g} Hz and q {q:g}")
             found.append((f0, q))
@@ -429,7 +429,7 @@ def pole_terms(p):
 
 
 def bench_terms(p):
-    """First-order terms of f0 and q as the benches measure them (90-degree point, gain there over the 1 kHz gain).
+    """First-order terms of f0 and q as this sweep measures them (90-degree point, gain there over the 1 kHz gain).
 
     D(jw) carries the factor (1 + jw tau1)(1 + jw tau2) beyond the thesis' quadratic C3.6. Its phase moves the 90-degree
     point by -w0 (tau1 + tau2)/(2Q) from the pole, so tau1 drops out of f0 and the sign of the f0 term turns.
@@ -601,9 +601,9 @@ def model_lines(items):
 TERMS = """\
 First-order terms in tau_b. Here k = gmb/gma, w0 = sqrt(A_G1 A_G2 B1 B2) and Q = sqrt(A_G2 B2/(A_G1 B1))/k, so that
 k A_G1 B1 = w0/Q and A_G2 B2/k = Q w0. Equations 3.20 and 3.21 of the thesis (section 3.5, appendix C3) give the errors
-of 1/w0 and 1/Q, so as pole shifts they read with the opposite sign. The benches read f0 at the 90-degree point of the
-lp phase and q as the gain there over the 1 kHz gain, where the factor (1 + s tau1)(1 + s tau2) of D(s) adds phase of
-its own.
+of 1/w0 and 1/Q, so as pole shifts they read with the opposite sign. This sweep reads f0 at the 90-degree point of the
+lp phase and q as the gain there over the 1 kHz gain (the sign-off benches read f0 at bp's peak instead), where the
+factor (1 + s tau1)(1 + s tau2) of D(s) adds phase of its own.
 
   pole f0   {pole_f0}
   pole Q    {pole_q}
@@ -612,10 +612,10 @@ its own.
 
 tau and B come from the op-amp block fit at 50 kHz and A0 from 1/A at 10 Hz. w0tau is w0 (tau1 + tau2)/2, and eq322 is
 (gma/gmb) A_G2 B2 (tau1 + tau2), which equation 3.22 wants far below 1. f0_khz and q are the transistors', exact is the
-lp response of D(s) measured as the benches do, and pole is its dominant pole. Among the shifts, tr stands for the
+lp response of D(s) measured as this sweep does, and pole is its dominant pole. Among the shifts, tr stands for the
 transistors, first for the bench terms above and thesis for equations 3.20 and 3.21 as pole shifts (C3.10 and C3.11).
 
-model is the small-signal model of benches/model.py (linear_f0_q), measured as the benches do. It solves the nodes hp,
+model is the small-signal model of benches/model.py (phase_f0_q), measured as this sweep does. It solves the nodes hp,
 bp and vcm_ref with their own conductance and capacitance, each OTA with its pole and each op-amp as
 B (1 + s tau_z)/((s + B/A0)(1 + s tau_p)), so it holds the summing-node poles that D(s) leaves out. Its blocks are
 measured once at each corner, unloaded, and both op-amps are refitted at code 7 with each load on their outputs. The

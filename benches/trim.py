@@ -14,8 +14,8 @@ TOP = 15
 # Four halvings of 0 to 15 leave the two codes around the target, and code 15 is run only when every code is low.
 MOST_CODES = 6
 ABOVE = ("ota", "biquad")
-# 20 points a decade to 200 kHz find f0 within 0.1% and q within 0.5% on known low-passes, three times faster than the AC bench.
-SWEEP = "ac dec 20 10 200k"
+# 100 points a decade, as f0q.inc wants, from 1 kHz (its reference) to 200 kHz (past the bp peak at every code)
+SWEEP = "ac dec 100 1k 200k"
 # lp's pole pair at the chosen code, fitted with a third pole from f0/2.5 to 2.5 f0 (benches/pole_pair.py)
 FIT_SWEEP = "ac dec 100 20k 125k"
 FIT_FILE = "pole_fit.txt"

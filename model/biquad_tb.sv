@@ -1,5 +1,5 @@
 // Testbench of the real-number model. It loads the block parameters named by +params, then runs one of:
-//   +mode=f0           f0 and q as the transistor benches define them
+//   +mode=f0           f0 and q as the transistor benches define them: bp's peak, and lp's gain there over 1 kHz
 //   +mode=integrator   int1's gain and phase into its bp node at f0/2, f0 and 2 f0
 //   +mode=thd          THD at lp for +freq (Hz) and +amp (A peak)
 // and prints "name = value" lines. Any unreadable or missing parameter stops the run with an error.
@@ -125,16 +125,16 @@ module biquad_tb;
     return periods / ($rtoi(periods / (frequency * dt) + 0.5) * dt);
   endfunction
 
-  // lp response to a small sine on iin, fitted as a sin + b cos over the window after the settling time;
+  // gains of lp and bp to a small sine on iin, each fitted as a sin + b cos over the window after the settling time;
   // the model is linear at 1 nA, so the window need not hold a whole period
-  task automatic lp_response(input real frequency, input real span, output real re, output real im);
-    real w, t, amp, s, c, ss, cc, sc, ys, yc, det;
+  task automatic gains(input real frequency, input real span, output real lp_gain, output real bp_gain);
+    real w, t, amp, s, c, ss, cc, sc, ys, yc, bs, bc, det, lre, lim, bre, bim;
     int settle, window;
     amp = 1e-9;
     w = 2.0 * Pi * frequency;
     settle = $rtoi(Settle / dt);
     window = $rtoi(span / dt);
-    ss = 0.0; cc = 0.0; sc = 0.0; ys = 0.0; yc = 0.0;
+    ss = 0.0; cc = 0.0; sc = 0.0; ys = 0.0; yc = 0.0; bs = 0.0; bc = 0.0;
     restart();
     for (int n = 0; n < settle + window; n++) begin
       t = n * dt;
@@ -148,71 +148,51 @@ module biquad_tb;
         sc += s * c;
         ys += lp * s;
         yc += lp * c;
+        bs += bp * s;
+        bc += bp * c;
       end
     end
     det = ss * cc - sc * sc;
-    re = (ys * cc - yc * sc) / det / amp;
-    im = (yc * ss - ys * sc) / det / amp;
+    lre = ys * cc - yc * sc;
+    lim = yc * ss - ys * sc;
+    bre = bs * cc - bc * sc;
+    bim = bc * ss - bs * sc;
+    lp_gain = $sqrt(lre * lre + lim * lim) / det / amp;
+    bp_gain = $sqrt(bre * bre + bim * bim) / det / amp;
   endtask
 
-  // group delay at DC from a slow ramp: lp follows H(0) (t - tg) once the start has settled
-  task automatic group_delay(output real tg, output real h0);
-    real slope, t1, t2, y1, y2, rate;
-    int n1, n2;
-    rate = 1e-9 / 200e-6;
-    n1 = $rtoi(150e-6 / dt);
-    n2 = $rtoi(200e-6 / dt);
-    restart();
-    for (int n = 0; n <= n2; n++) begin
-      iin = rate * n * dt;
-      @(posedge clk);
-      if (n == n1) y1 = lp;
-      if (n == n2) y2 = lp;
-    end
-    t1 = n1 * dt;
-    t2 = n2 * dt;
-    slope = (y2 - y1) / (t2 - t1);
-    h0 = slope / rate;
-    tg = t2 - y2 / slope;
-  endtask
-
-  // phase of lp at frequency, turned from its 10 Hz value (radians, negative as it lags)
-  task automatic turned(input real frequency, input real tg, input real h0, output real phase, output real gain);
-    real re, im, ref_re, ref_im;
-    lp_response(frequency, 1.0 / frequency, re, im);
-    ref_re = (h0 < 0.0 ? -1.0 : 1.0) * $cos(2.0 * Pi * 10.0 * tg);
-    ref_im = -(h0 < 0.0 ? -1.0 : 1.0) * $sin(2.0 * Pi * 10.0 * tg);
-    phase = $atan2(im * ref_re - re * ref_im, re * ref_re + im * ref_im);
-    gain = $sqrt(re * re + im * im);
-  endtask
-
+  // f0 where bp's gain peaks: a parabola in log frequency through ln(gain) at three points 5% apart, moved onto its
+  // vertex until the move is below 1e-5; q is lp's gain at f0 over its gain at 1 kHz
   task automatic find_f0;
-    real tg, h0, fa, fb, pa, pb, ga, gb, fc, pc, gc, re, im, gain1k;
+    real h, centre, move, lp_gain, bp_gain, low, middle, high, curve, lp_f0, bp_f0, gain1k, unused;
     int steps;
-    group_delay(tg, h0);
-    fa = 45e3;
-    fb = 55e3;
-    turned(fa, tg, h0, pa, ga);
-    turned(fb, tg, h0, pb, gb);
+    h = $ln(1.05);
+    centre = 50e3;
+    move = 1.0;
     steps = 0;
-    // secant on the phase against log frequency
-    while ($abs(pb + Pi / 2.0) > 1e-6 && steps < 12) begin
-      fc = fb * $exp(($ln(fb) - $ln(fa)) * (-Pi / 2.0 - pb) / (pb - pa));
-      if (fc < 5e3 || fc > 500e3) fail("f0 search left 5 kHz to 500 kHz");
-      turned(fc, tg, h0, pc, gc);
-      fa = fb; pa = pb; ga = gb;
-      fb = fc; pb = pc; gb = gc;
+    while ($abs(move) > 1e-5) begin
+      if (steps == 10) fail("f0 search did not converge");
+      gains(centre * $exp(-h), 1.0 / centre, lp_gain, bp_gain);
+      low = $ln(bp_gain);
+      gains(centre, 1.0 / centre, lp_gain, bp_gain);
+      middle = $ln(bp_gain);
+      gains(centre * $exp(h), 1.0 / centre, lp_gain, bp_gain);
+      high = $ln(bp_gain);
+      curve = low - 2.0 * middle + high;
+      if (curve >= 0.0) fail("bp has no peak near the search point");
+      move = h * (low - high) / (2.0 * curve);
+      if ($abs(move) > 2.0 * h) move = (move > 0.0 ? 2.0 : -2.0) * h;
+      centre = centre * $exp(move);
+      if (centre < 5e3 || centre > 500e3) fail("f0 search left 5 kHz to 500 kHz");
       steps++;
     end
-    if ($abs(pb + Pi / 2.0) > 1e-4) fail("f0 search did not converge");
-    lp_response(1e3, 100e-6, re, im);
-    gain1k = $sqrt(re * re + im * im);
-    $display("tg_us = %.6f", tg * 1e6);
-    $display("h0 = %.6f", h0);
-    $display("f0_khz = %.5f", fb / 1e3);
+    gains(centre, 1.0 / centre, lp_f0, bp_f0);
+    gains(1e3, 100e-6, gain1k, unused);
+    $display("f0_khz = %.5f", centre / 1e3);
     $display("f0_steps = %0d", steps);
-    $display("q = %.5f", gb / gain1k);
+    $display("q = %.5f", lp_f0 / gain1k);
     $display("gain1k = %.6f", gain1k);
+    $display("bp_peak = %.6f", bp_f0);
   endtask
 
   // int1 alone: v(bp)/v(hp); a cosine start leaves the op-amp's integral with no DC term

@@ -4,19 +4,55 @@ import pytest
 
 from spice_cases import run, value
 
-# Ideal RLC low-pass in current mode: i(L) = iin / (s^2 LC + s L/R + 1), so w0 = 1/sqrt(LC) and Q = R sqrt(C/L).
+# Ideal RLC biquad in current mode: i(L) = iin / (s^2 LC + s L/R + 1), so w0 = 1/sqrt(LC) and Q = R sqrt(C/L), and
+# i(R) = iin s L/R / (s^2 LC + s L/R + 1) is its band-pass.
 LOWPASS = """* known low-pass
 iin 0 n dc 0 ac 1u
-r1 n 0 {r}
+r1 n rb {r}
+vsensebp rb 0 0
 c1 n 0 {c}
 l1 n m 1m
 vsense {sense}
 .control
-ac dec 50 10 1Meg
+ac dec 100 10 1Meg
 .include benches/lib/f0q.inc
 echo "f0_khz = $&f0_khz"
 echo "q = $&q"
 echo "gain1k = $&gain1k"
+.endc
+.end
+"""
+
+# The same biquad at 50 kHz and Q 1 with a real pole at 750 kHz (15 f0) on both outputs: each current is copied into
+# 1 ohm parallel to the pole's capacitor, whose voltage drives the sensed current. The 90-degree point of lp is
+# measured as the benches once took f0, to show how far it lies from the pole pair.
+LATE_POLE = """* known biquad with a real pole at 15 f0
+iin 0 n dc 0 ac 1u
+r1 n rb {r}
+vrb rb 0 0
+c1 n 0 {c}
+l1 n m 1m
+vl m 0 0
+fl 0 xl vl 1
+rxl xl 0 1
+cxl xl 0 {cp}
+gl yl 0 xl 0 1
+vsense yl 0 0
+fb 0 xb vrb 1
+rxb xb 0 1
+cxb xb 0 {cp}
+gb yb 0 xb 0 1
+vsensebp yb 0 0
+.control
+ac dec 100 10 {top}
+.include benches/lib/f0q.inc
+echo "f0_khz = $&f0_khz"
+echo "q = $&q"
+meas ac phase10 find hph at=10
+let target = phase10 - 90
+meas ac f90 when hph=target
+let f90_khz = f90/1e3
+echo "f90_khz = $&f90_khz"
 .endc
 .end
 """
@@ -39,6 +75,24 @@ def test_f0_and_q_of_a_known_lowpass(tmp_path, f0, q):
 
 def test_f0_does_not_depend_on_the_sign_of_the_output(tmp_path):
     assert lowpass(tmp_path, 50e3, 1.0, inverting=False)[0] == pytest.approx(50.0, rel=2e-3)
+
+
+def late_pole(tmp_path, top="1Meg"):
+    c = 1 / ((2 * math.pi * 50e3) ** 2 * 1e-3)
+    return run(LATE_POLE.format(r=math.sqrt(1e-3 / c), c=c, cp=1 / (2 * math.pi * 750e3), top=top), tmp_path)
+
+
+def test_f0_follows_the_pole_pair_where_the_90_degree_point_does_not(tmp_path):
+    log = late_pole(tmp_path)
+    # the bp peak sits 0.11% below w0 here, from the real pole's own slope; lp's 90-degree point sits 3% below
+    assert value(log, "f0_khz") == pytest.approx(49.945, rel=5e-4)
+    assert value(log, "q") == pytest.approx(0.9987, rel=2e-3)
+    assert value(log, "f90_khz") < 0.975 * 50.0
+
+
+def test_a_sweep_that_ends_below_the_bp_peak_gives_no_f0(tmp_path):
+    with pytest.raises(AssertionError):
+        value(late_pole(tmp_path, top="40k"), "f0_khz")
 
 
 # A sine with known harmonics, sampled over exactly its last period.
@@ -108,13 +162,14 @@ def test_phase_margin_of_a_known_loop(tmp_path, r2):
 # The same RLC low-pass, with part of the input fed straight to the sense so that the stopband floors at 20 log(a).
 STOPBAND = """* known stopband
 iin 0 n dc 0 ac 1u
-r1 n 0 {r}
+r1 n rb {r}
+vsensebp rb 0 0
 c1 n 0 {c}
 l1 n m 1m
 ifeed 0 m dc 0 ac {a}u
 vsense m 0 0
 .control
-ac dec 50 10 10Meg
+ac dec 100 10 10Meg
 .include benches/lib/f0q.inc
 .include benches/lib/stopband.inc
 echo "stopband_db = $&stopband_db"
@@ -157,7 +212,6 @@ vsense m 0 0
 ac dec 100 10 10Meg
 .include benches/lib/f0q.inc
 {override}
-let hbp = db(i(vsensebp)/1u)
 {after}
 .include benches/lib/bpcentre.inc
 echo "bp_centre_khz = $&bp_centre_khz"

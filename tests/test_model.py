@@ -208,7 +208,8 @@ def synthetic(b=3.1e5):
 
 def test_linear_model_gives_the_ideal_biquad():
     f0, q = model.linear_f0_q(synthetic())
-    assert f0 == pytest.approx(3.1e5 / (2 * math.pi), rel=1e-3)
+    # the hp and bp nodes' poles, 640 times above f0, raise the pole pair by 0.16%
+    assert f0 == pytest.approx(3.1e5 / (2 * math.pi) * 1.0016, rel=3e-4)
     assert q == pytest.approx(1.0, rel=5e-3)
     parameters = synthetic()
     parameters["otas"]["gmb"]["g"] = 5e-6
@@ -232,10 +233,10 @@ def test_icarus_model_matches_the_ideal_biquad(tmp_path):
     found = model.run_model(tmp_path, program, tmp_path / "p.txt", "f0")
     f0, q = model.linear_f0_q(parameters)
     assert found["f0_khz"] == pytest.approx(3.1e5 / (2 * math.pi) / 1e3, rel=3e-3)
-    assert found["f0_khz"] == pytest.approx(f0 / 1e3, rel=5e-4)
-    # the fixed step delays each block by about one step, which raises q by about 0.2% at 2 ns
+    # the fixed step delays each block by about one step, which raises f0 by about 0.06% and q by about 0.2% at 2 ns
+    assert found["f0_khz"] == pytest.approx(f0 / 1e3, rel=1e-3)
     assert found["q"] == pytest.approx(q, rel=5e-3)
-    assert found["h0"] == pytest.approx(-1.0, rel=1e-3)
+    assert found["gain1k"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_icarus_model_fails_on_a_missing_or_garbled_parameter(tmp_path):
@@ -297,9 +298,9 @@ def test_budget_gives_tau_b_its_sign():
     for name in ("op1", "op2"):
         parameters["codes"][model.NOMINAL][name].update({"tau_z": 200e-9, "tau_p": 100e-9})
     leading = model.budget(parameters)["tau_b"]
-    # a net op-amp delay lowers f0 as the benches read it, and a net lead raises it
-    assert lagging < -0.005
-    assert leading > 0.005
+    # a net op-amp delay raises the pole pair by about (gmb/gma) A_G1 B1 tau/2 (1.5% here), and a net lead lowers it
+    assert lagging == pytest.approx(0.0155, rel=0.15)
+    assert leading == pytest.approx(-0.0155, rel=0.15)
 
 
 def test_bp_centre_of_the_ideal_biquad_is_f0_and_moves_with_b1():

@@ -406,7 +406,7 @@ class FakeModel:
     def with_opamps(self, parameters, opamps):
         return parameters | {"opamps": opamps}
 
-    def linear_f0_q(self, parameters):
+    def phase_f0_q(self, parameters):
         assert parameters["measured"]
         if self.fail == "linear":
             raise ValueError("the small-signal model does not turn through 90 degrees below 10 MHz")
