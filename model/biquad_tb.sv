@@ -161,13 +161,14 @@ module biquad_tb;
     bp_gain = $sqrt(bre * bre + bim * bim) / det / amp;
   endtask
 
-  // f0 where bp's gain peaks: a parabola in log frequency through ln(gain) at three points 5% apart, moved onto its
-  // vertex until the move is below 1e-5; q is lp's gain at f0 over its gain at 1 kHz
+  // f0 where bp's gain peaks: a parabola in log frequency through ln(gain) at three points 5% apart, starting at the
+  // ideal w0 = sqrt(A_G1 A_G2 B1 B2) and moved onto its vertex until the move is below 1e-5; q is lp's gain at f0 over
+  // its gain at 1 kHz
   task automatic find_f0;
     real h, centre, move, lp_gain, bp_gain, low, middle, high, curve, lp_f0, bp_f0, gain1k, unused;
     int steps;
     h = $ln(1.05);
-    centre = 50e3;
+    centre = $sqrt(dut.int1a.g / dut.gmr.g * dut.int2a.g / dut.gma.g * dut.op1.b * dut.op2.b) / (2.0 * Pi);
     move = 1.0;
     steps = 0;
     while ($abs(move) > 1e-5) begin
