@@ -153,3 +153,17 @@ def test_an_error_on_stderr_fails_the_run(monkeypatch, tmp_path):
         trim.simulate(tmp_path, "deck", "* deck\n.end\n")
     Run.stderr = "Note: Starting dynamic gmin stepping\n"
     assert trim.simulate(tmp_path, "deck", "* deck\n.end\n") == "f0 = 51000\n"
+
+
+def test_the_pole_fit_runs_once_at_the_chosen_code():
+    text = trim.deck("HEADER", "NETLIST", 1.2)
+    fit = text[text.index("wrdata " + trim.FIT_FILE) - 300:]
+    assert 'set code = "$chosen"' in text.split(trim.FIT_SWEEP)[-2]
+    assert text.count("wrdata " + trim.FIT_FILE) == 1 and trim.FIT_SWEEP in fit
+    assert trim.fitted_code("pole_fit code=1.100000e+01\n") == 11
+
+
+@pytest.mark.parametrize("log", ["", "pole_fit code=6\npole_fit code=6\n", "pole_fit code=six\n"])
+def test_a_pole_fit_that_did_not_run_once_fails(log):
+    with pytest.raises(ValueError):
+        trim.fitted_code(log)
