@@ -48,8 +48,8 @@ Findings on the plan
    * - DR-7
      - lp is inverting, so its phase starts at 180 degrees and a fixed -90 degree crossing never happens. Without two inversions the loop latches.
      - moderate
-     - int2 and gmb invert. f0 is where the lp phase has moved 90 degrees from its 10 Hz value, q is the peak over the 1 kHz gain.
-     - function_tt, function_corners, f0_trimmed; `tests/test_measures.py` checks the measure on known low-passes of either sign.
+     - int2 and gmb invert. f0 is where bp's gain peaks, and q is lp's gain there over its 1 kHz gain, so neither needs a phase reference.
+     - function_tt, function_corners, f0_trimmed; `tests/test_measures.py` checks the measure on known biquads of either sign.
    * - DR-8
      - `.noise` wants a voltage output, and v(lp) across the load adds the load's own noise.
      - moderate
@@ -106,8 +106,8 @@ Cases from the second review
    * - R2-2
      - An f0 taken 90 degrees from the 1 kHz phase reads about 1% high, because a 50 kHz low-pass has already turned 1.15 degrees at 1 kHz.
      - serious
-     - f0 is measured from the 10 Hz phase, which is within 0.02 degrees of the DC phase.
-     - `tests/test_measures.py` finds f0 of known low-passes within 0.2%.
+     - f0 was then measured from the 10 Hz phase; it is now read at bp's peak, which needs no phase reference (F0-1).
+     - `tests/test_measures.py` finds f0 of known biquads within 0.2%.
    * - R2-3
      - vcm drives every NMOS input pair, so the tails can lag a settled reference when vcm is slow.
      - moderate
@@ -280,7 +280,7 @@ The drawn core was run again across the specification's supply range at every co
      - With the supply term in, the code step and drift leave a trimmed die near 52.4 kHz at 1.32 V.
      - serious
      - DAC base of 19 units (coarsest step 5.3%), tails held.
-     - f0_trim_hold at every corner and f0_trimmed_mismatch (30 samples at slow and fast).
+     - f0_trimmed_mismatch (30 samples at slow and fast), met. f0_trim_hold holds at tt and slow and misses at fast (52.44 kHz at 1.32 V), listed in `signoff/pending`.
    * - SR-2
      - vcm_ref and the op-amp outputs both carry vdd ripple and partly cancel.
      - serious
@@ -301,6 +301,11 @@ The drawn core was run again across the specification's supply range at every co
      - serious
      - Belongs to drawing the other blocks, not built yet.
      - `faults` in every configuration, when built.
+   * - F0-1
+     - lp's 90-degree point lay 4 to 6% below the pole pair, so a trimmed filter sat near 52.4 kHz at tt.
+     - moderate
+     - f0 read at bp's peak in every bench and the model.
+     - f0_pole_pair row (lp fitted with a third pole) and f0_trimmed.
 
 Largest extracted couplings after the redraw (`signoff run signoff/core.toml`, read from its extracted netlist), leaving out vss:
 

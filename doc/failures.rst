@@ -230,3 +230,18 @@ Reordering the op-amp's trunks moved the top plate's trunk over the 1.2 um gap b
 gma and gmb stacked 59 um apart
 -------------------------------
 gma and gmb were two `ota` instances in a column, their tails far apart. They are now one drawn block: the four pair devices side by side (a1 b1 b2 a2 between dummies), both tails over two rows with each half interleaved with the other OTA's and each diode at its row's centre, and the mirrors of each beside the other's. Netgen flattens the block and LVS matches it against the two `ota` instances of the schematic. The block is about 60 um tall where the two OTAs took 110 um, which pays for moving the OTAs out from under the plates: the core is 51,848 um2 against 56,176 um2 before.
+
+The definition of f0
+====================
+
+f0 read at lp's 90-degree point
+-------------------------------
+Every bench took f0 where lp's phase had turned 90 degrees, and the trim search centred that point on 50 kHz. lp also carries a real pole between 430 kHz and 1.14 MHz (the pole fit of the trim bench: 434 kHz at fast with 1.08 V, 1137 kHz at slow with 1.32 V), which adds 3 to 6 degrees of lag at f0, so the 90-degree point lay 3.8 to 6% below the natural frequency of the pole pair. The error budget booked the offset in its rest factor and A_G was set about 10% high to pay for it, but no row read the pole pair, so none could see that a trimmed filter sat near 52.4 kHz. A fit of lp with a third real pole at the code that the search picked read 51.97, 52.45 and 50.89 kHz at tt with 1.08, 1.2 and 1.32 V (signoff sim of trim at tt, extracted core). f0 is now read at bp's peak, which a pole that far away moves by about 0.1%, and the project row f0_pole_pair holds the fitted pole pair at the trimmed code within 48 to 52 kHz at every corner and supply end. The trimmed codes moved down by one or two, to code 0 at fast.
+
+A second sweep solved the operating point again
+-----------------------------------------------
+The first version of the bp-peak measure found the peak on the caller's sweep and then ran a linear sweep of 81 points over 10% either side of it. That sweep solved the operating point again, and in one of 30 mismatch samples at slow (code 13) the solver fell back to a transient start and settled in another state, where bp fell through the whole fine sweep and no peak was found (signoff sim of trim with 30 samples at slow and fast). The measure now keeps to the caller's single sweep, at 100 points a decade, where the zero of bp's slope lands within 0.05% of a known peak.
+
+The trim hold on the pole pair
+------------------------------
+Read on the pole pair, a die trimmed once at 1.2 V and 27 C no longer stays inside 48 to 52 kHz at fast: the search picks code 1 there, which reads 52.44 kHz at 1.32 V and 85 C (signoff sim of trim_hold, extracted core). tt and slow still hold, at most 51.22 kHz. The row had been met on the 90-degree point after its second attempt (the DAC reference over temperature, above). The specification searches the trim at each corner, so a held trim is not one of its rows; the circuit is left as it is and the row is on the pending list with its figure.
