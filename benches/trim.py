@@ -79,9 +79,9 @@ def pole_fit():
             'echo "pole_fit code=$code"', "destroy all"]
 
 
-def deck(header, netlist, vdd):
-    lines = ["* trim search", *circuit(header, netlist), ".control", f"set supply = {vdd}", *bisection(), *pole_fit(),
-             ".endc", ".end"]
+def deck(header, netlist, vdd, fit=False):
+    lines = ["* trim search", *circuit(header, netlist), ".control", f"set supply = {vdd}", *bisection(),
+             *(pole_fit() if fit else []), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -148,16 +148,19 @@ def fitted_code(log):
     return int(float(codes[0]))
 
 
-def search(folder, header, netlist, vdd):
-    """Runs the bisection in folder; returns every code run with its (f0, q), the code nearest the target, and the
-    fitted pole pair (f0, Q, real pole) at that code."""
-    log = simulate(folder, "trim", deck(header, netlist, vdd))
+def search(folder, header, netlist, vdd, fit=False):
+    """Runs the bisection in folder; returns every code run with its (f0, q), the code nearest the target, and with
+    fit the pole pair (f0, Q, real pole) fitted at that code (None without)."""
+    log = simulate(folder, "trim", deck(header, netlist, vdd, fit))
     found = points(log)
     if NOMINAL not in found:
         raise ValueError(f"the nominal code {NOMINAL} gave no f0")
     code = bracketed(found)
-    if fitted_code(log) != code:
-        raise ValueError(f"the pole fit ran at code {fitted_code(log)}, not at the chosen code {code}")
+    if not fit:
+        return found, code, None
+    fitted = fitted_code(log)
+    if fitted != code:
+        raise ValueError(f"the pole fit ran at code {fitted}, not at the chosen code {code}")
     return found, code, pole_pair.fit(pole_pair.read(folder / FIT_FILE))
 
 
@@ -173,7 +176,7 @@ def main():
         print(f"trim: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        found, code, (pole_f0, pole_q, real_pole) = search(folder, header, netlist, vdd)
+        found, code, (pole_f0, pole_q, real_pole) = search(folder, header, netlist, vdd, fit=True)
     except (ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -156,11 +156,12 @@ def test_an_error_on_stderr_fails_the_run(monkeypatch, tmp_path):
 
 
 def test_the_pole_fit_runs_once_at_the_chosen_code():
-    text = trim.deck("HEADER", "NETLIST", 1.2)
+    text = trim.deck("HEADER", "NETLIST", 1.2, fit=True)
     fit = text[text.index("wrdata " + trim.FIT_FILE) - 300:]
     assert 'set code = "$chosen"' in text.split(trim.FIT_SWEEP)[-2]
     assert text.count("wrdata " + trim.FIT_FILE) == 1 and trim.FIT_SWEEP in fit
     assert trim.fitted_code("pole_fit code=1.100000e+01\n") == 11
+    assert trim.FIT_SWEEP not in trim.deck("HEADER", "NETLIST", 1.2, fit=False)
 
 
 @pytest.mark.parametrize("log", ["", "pole_fit code=6\npole_fit code=6\n", "pole_fit code=six\n"])
