@@ -245,3 +245,7 @@ The first version of the bp-peak measure found the peak on the caller's sweep an
 The trim hold on the pole pair
 ------------------------------
 Read on the pole pair, a die trimmed once at 1.2 V and 27 C no longer stays inside 48 to 52 kHz at fast: the search picks code 1 there, which reads 52.44 kHz at 1.32 V and 85 C (signoff sim of trim_hold, extracted core). tt and slow still hold, at most 51.22 kHz. The row had been met on the 90-degree point after its second attempt (the DAC reference over temperature, above). The specification searches the trim at each corner, so a held trim is not one of its rows; the circuit is left as it is and the row is on the pending list with its figure.
+
+The model's peak search at the top codes
+----------------------------------------
+The model's first bp-peak search started at 50 kHz and moved at most 10% a step. At fast the top codes put f0 near 85 kHz, so each needed many steps, and the model_tuning bench of `make model-sweeps` ran past its 30-minute time-out at code 14 (signoff sim of model_tuning at tt, slow and fast). The search now starts at the ideal w0 = sqrt(A_G1 A_G2 B1 B2) of the model's own parameters, within a few percent of the peak, and the rerun finished all 16 codes at all three corners.
