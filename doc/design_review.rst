@@ -302,7 +302,7 @@ The drawn core was run again across the specification's supply range at every co
      - Belongs to drawing the other blocks, not built yet.
      - `faults` in every configuration, when built.
    * - F0-1
-     - lp's 90-degree point lay 4 to 6% below the pole pair, so a trimmed filter sat near 52.4 kHz at tt.
+     - lp's 90-degree point lay 4 to 6% below the pole pair, so a trimmed filter sat near 52.4 kHz at tt (signoff sim of trim, extracted core, before the change).
      - moderate
      - f0 read at bp's peak in every bench and the model.
      - f0_pole_pair row (lp fitted with a third pole) and f0_trimmed.
